@@ -1,0 +1,18 @@
+SEQUENCER_LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SEQUENCER_CELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+SEQUENCER_OUT := $(BUILD)/sequencer
+
+.PHONY: sequencer
+sequencer: $(SEQUENCER_OUT)/lifcap_sequencer.v $(SEQUENCER_OUT)/lifcap_sequencer.spice $(SEQUENCER_OUT)/cells.toml
+
+# abc puts its scratch files under TMPDIR
+$(SEQUENCER_OUT)/lifcap_sequencer.v: rtl/lifcap_sequencer.sv synth/lifcap_sequencer.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp SEQUENCER_LIBERTY=$(SEQUENCER_LIBERTY) SEQUENCER_SOURCE=$< SEQUENCER_NETLIST=$@ \
+	  yosys -q -l $(@D)/yosys.log -c synth/lifcap_sequencer.tcl
+
+$(SEQUENCER_OUT)/lifcap_sequencer.spice: $(SEQUENCER_OUT)/lifcap_sequencer.v synth/verilog_to_spice.tcl
+	tclsh synth/verilog_to_spice.tcl $(SEQUENCER_CELLS) $< $@
+
+$(SEQUENCER_OUT)/cells.toml: $(SEQUENCER_OUT)/lifcap_sequencer.spice synth/cell_list.tcl
+	tclsh synth/cell_list.tcl $< $@

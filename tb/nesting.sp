@@ -1,0 +1,105 @@
+lifcap nesting: deadtimes at the switch gates, gate driver, core and keeper with clk_sw from the bench
+.include $ROOT/spice/gate_driver.spice
+.include $ROOT/spice/lifcap_core.spice
+.options num_threads=1
+
+.param vlogic={vdd/2}
+.param vexp={vdd/2-0.07}
+.param rl={vexp/4m}
+
+vsup vsup 0 {vdd}
+rsup vsup vin 0.5
+vclk clk_src 0 pulse(0 {vlogic} 0.2n 100p 100p 9.9n 20n)
+rclk clk_src clk_sw 1k
+vrun run_src 0 {vlogic}
+rrun run_src run 1k
+vpre pre_src 0 0
+rpre pre_src pre_en 1k
+vrec rec_src 0 {vlogic}
+rrec rec_src recycle 1k
+
+xkeep vin vd vout 0 pre_en run clk_sw run run keeper
+xdrv clk_sw recycle pa_hi pb_hi na_hi nb_hi pa_lo pb_lo na_lo nb_lo scr vin vd 0 gate_driver
+xcore vin vout 0 vd pa_hi pb_hi na_hi nb_hi pa_lo pb_lo na_lo nb_lo scr recycle lifcap_core
+cload vout 0 2n
+rload vout 0 {rl}
+
+.ic v(vout)={vexp} v(vd)={vdd/2} v(xcore.top1)={vexp} v(xcore.bot1)=0
++ v(xcore.top2)={vdd} v(xcore.bot2)={vexp}
+
+.tran 200p 500n
+.control
+save vin vd vout clk_sw xcore.xscr.g xcore.bot1 xcore.bot2
+save xcore.g1a xcore.g2a xcore.g3a xcore.g4a xcore.g1b xcore.g2b xcore.g3b xcore.g4b
+run
+meas tran vi avg v(vin) from=400n to=480n
+meas tran vdm avg v(vd) from=400n to=480n
+let mu = (vi + vdm)/2
+let ml = vdm/2
+
+* clk_sw falls at 410.3 ns: SC1 leaves phase 1, SC2 enters it
+let tf = 405n
+meas tran u1 when xcore.g1a=$&mu rise=1 td=$&tf
+meas tran u2 when xcore.g2b=$&mu fall=1 td=$&tf
+meas tran l1 when xcore.g3a=$&ml rise=1 td=$&tf
+meas tran l2 when xcore.g4b=$&ml fall=1 td=$&tf
+meas tran l3 when xcore.g4a=$&ml rise=1 td=$&tf
+meas tran l4 when xcore.g3b=$&ml fall=1 td=$&tf
+meas tran u3 when xcore.g2a=$&mu rise=1 td=$&tf
+meas tran u4 when xcore.g1b=$&mu fall=1 td=$&tf
+meas tran s1 when xcore.xscr.g=$&ml rise=1 td=$&tf
+meas tran s2 when xcore.xscr.g=$&ml fall=1 td=$&tf
+
+* clk_sw rises at 420.3 ns: the reverse
+let tr = 415n
+meas tran v1 when xcore.g2a=$&mu fall=1 td=$&tr
+meas tran v2 when xcore.g1b=$&mu rise=1 td=$&tr
+meas tran k1 when xcore.g4a=$&ml fall=1 td=$&tr
+meas tran k2 when xcore.g3b=$&ml rise=1 td=$&tr
+meas tran k3 when xcore.g3a=$&ml fall=1 td=$&tr
+meas tran k4 when xcore.g4b=$&ml rise=1 td=$&tr
+meas tran v3 when xcore.g1a=$&mu fall=1 td=$&tr
+meas tran v4 when xcore.g2b=$&mu rise=1 td=$&tr
+meas tran r1 when xcore.xscr.g=$&ml rise=1 td=$&tr
+meas tran r2 when xcore.xscr.g=$&ml fall=1 td=$&tr
+
+* every upper switch opens before any lower one, closes after every lower one,
+* and scr lies between the lower switches opening and closing
+compose lo_open values $&l1 $&l2
+compose up_open values $&u1 $&u2
+compose lo_close values $&l3 $&l4
+compose up_close values $&u3 $&u4
+compose lo_open2 values $&k1 $&k2
+compose up_open2 values $&v1 $&v2
+compose lo_close2 values $&k3 $&k4
+compose up_close2 values $&v3 $&v4
+let m1 = vecmin(lo_open) - vecmax(up_open)
+let m2 = vecmin(up_close) - vecmax(lo_close)
+let m3 = s1 - vecmax(lo_open)
+let m4 = vecmin(lo_close) - s2
+let m5 = vecmin(lo_open2) - vecmax(up_open2)
+let m6 = vecmin(up_close2) - vecmax(lo_close2)
+let m7 = r1 - vecmax(lo_open2)
+let m8 = vecmin(lo_close2) - r2
+compose mo values $&m1 $&m5
+compose mc values $&m2 $&m6
+compose ms values $&m3 $&m4 $&m7 $&m8
+let nest_open_ns = 1e9*vecmin(mo)
+let nest_close_ns = 1e9*vecmin(mc)
+let scr_guard_ns = 1e9*vecmin(ms)
+let upper_dead_ns = 1e9*(vecmin(up_close) - vecmax(up_open))
+let lower_dead_ns = 1e9*(vecmin(lo_close) - vecmax(lo_open))
+let scr_width_ns = 1e9*(s2 - s1)
+meas tran b1 min xcore.bot1 from=400n to=480n
+meas tran b2 min xcore.bot2 from=400n to=480n
+compose bm values $&b1 $&b2
+let bot_min_v = vecmin(bm)
+echo "nest_open_ns = $&nest_open_ns"
+echo "nest_close_ns = $&nest_close_ns"
+echo "scr_guard_ns = $&scr_guard_ns"
+echo "upper_dead_ns = $&upper_dead_ns"
+echo "lower_dead_ns = $&lower_dead_ns"
+echo "scr_width_ns = $&scr_width_ns"
+echo "bot_min_v = $&bot_min_v"
+.endc
+.end

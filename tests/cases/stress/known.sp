@@ -1,0 +1,14 @@
+stress known answer
+.options num_threads=1
+.include standins.spice
+vd d 0 pwl(0 0.2 1n 1.7 2n 0.2)
+vg g 0 0.9
+vs s 0 0.6
+vb b 0 0.2
+xm1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.tran 10p 2n
+.control
+shell tclsh $ROOT/tools/stress.tcl plan run.sp stress
+source stress.run
+.endc
+.end

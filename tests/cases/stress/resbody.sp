@@ -1,0 +1,13 @@
+stress of a resistor end to its body
+.options num_threads=1
+.include standins.spice
+va a 0 0.9
+vz z 0 pwl(0 0.9 1n 1.3 2n 0.9)
+vwell well 0 -0.5
+xr1 a z well sky130_fd_pr__res_xhigh_po w=0.35 l=10
+.tran 10p 2n
+.control
+shell tclsh $ROOT/tools/stress.tcl plan run.sp stress
+source stress.run
+.endc
+.end
