@@ -25,40 +25,45 @@ sequencer's standard cells also use the kit's pfet_01v8_hvt).
 
 ## Results
 
-Figures of the schematic (own leaf cells from xschem, the sequencer's standard cells
-from the kit's extracted layouts), each from one `signoff sim` run of the named deck
-at the named corner on the final netlists of this revision. The whole sign-off,
-`signoff run signoff/lifcap.toml`, runs every row at every corner it names and
-prints the full table in build/signoff/lifcap/spec/table.md.
+Worst figure of each row over its corners, from the whole sign-off run
+(`signoff run signoff/lifcap.toml`) of this revision's circuit, on a clean clone, on
+the schematic: own leaf cells from xschem, the sequencer's standard cells from the
+kit's extracted layouts. Corners: tt (3.3 V, 27 C), ss_hot and ss_cold (3.0 V, 85 C
+and 0 C), ff_hot and ff_cold (3.6 V, 85 C and 0 C); stress rows at 3.6 V.
 
-| Row | Limit | Figure | Corner | Run |
+| Row | Limit | Figure (corner) | Bench | Status |
 | --- | --- | --- | --- | --- |
-| Vout/Vin at 4 mA | at least 0.44 | 0.476 | tt | load, schematic |
-| Vout/Vin at 4 mA | at least 0.44 | 0.483 | ff_cold | load, schematic |
-| Efficiency at 4 mA | at least 65 % | 75.8 % | tt | load, schematic |
-| Efficiency at 4 mA | at least 65 % | 75.2 % | ff_cold | load, schematic |
-| Output ripple at 4 mA | at most 30 mV | 8.0 mV | tt | load, schematic |
-| Output ripple at 4 mA | at most 30 mV | 8.0 mV | ff_cold | load, schematic |
-| Vout after the sequenced start, 4 mA | 1.55 to 1.65 V | 1.571 V | tt | wakeup, schematic |
-| Wake-up, en to settled within 3 % | at most 5 us | 0.66 us | tt | wakeup, schematic |
-| Vout/Vin after the sequenced start | at least 0.44 | 0.476 | tt | wakeup, schematic |
-| Power-down input current | at most 20 uA | 9.6 uA | ff_hot | powerdown, schematic |
-| No-load input power, 50 MHz | at most 3.5 mW | 1.76 mW | tt | noload, schematic |
-| Device stress, input ramp to 3.6 V | at most 1.95 V | RAMP_FF | ff_hot | ramp, schematic; unmet, pending |
-| Device stress, clock held 1 us (own row) | at most 1.95 V | 3.38 V | ff_hot | clockstop, schematic; unmet, pending |
-| Deadtime nesting, open and close (own rows) | at least 0.1 ns | 0.23, 0.19 ns | tt | nesting, schematic |
-| Scr guard inside the lower deadtime (own row) | at least 0.1 ns | 0.33 ns | tt | nesting, schematic |
-| vd - vin/2 at 4 mA | | -7.3 mV | tt | load, schematic |
+| Vout/Vin at 4 mA | at least 0.44 | 0.465 (ss_hot) | load | met at four corners, not measured at ff_hot |
+| Efficiency at 4 mA | at least 65 % | 75.2 % (ff_cold) | load | met at four corners, not measured at ff_hot |
+| Output ripple at 4 mA | at most 30 mV | 11.9 mV (ss_cold) | load | met at four corners, not measured at ff_hot |
+| Efficiency at 4 mA, 8 mismatch samples | at least 65 % | 75.7 % (tt) | load | met |
+| Device stress, ramp to 3.6 V and run | at most 1.95 V | 2.53 V (ss_cold) | ramp | unmet |
+| Device stress, 8 mismatch samples | at most 1.95 V | 2.52 V (tt) | ramp | unmet |
+| Wake-up, en to settled within 3 % | at most 5 us | 0.66 us (ss_cold) | wakeup | met |
+| Vout/Vin after the sequenced start | at least 0.44 | 0.465 (ss_hot) | wakeup | met |
+| Vout after the sequenced start | 1.55 to 1.65 V | 1.571 V (tt) | wakeup | met |
+| Power-down input current | at most 20 uA | 9.6 uA (ff_hot) | powerdown | met |
+| No-load input power, 50 MHz | at most 3.5 mW | 1.76 mW (tt) | noload | met |
+| Efficiency at 4 mA, typical (stretch) | at least 75 % | 75.8 % (tt) | load | met |
+| Efficiency gain from Scr at 1 mA (stretch) | at least 2 points | 7.6 points (tt) | recycle | met |
+| Device stress, clock held 1 us (own row) | at most 1.95 V | 3.60 V (ss_cold) | clockstop | unmet |
+| Upper switches open before lower (own row) | at least 0.1 ns | 0.144 ns (ff_cold) | nesting | met |
+| Lower switches closed before upper (own row) | at least 0.1 ns | 0.133 ns (ss_cold) | nesting | met |
+| Scr inside the lower deadtime (own row) | at least 0.1 ns | 0.22 ns (ff_cold) | nesting | met |
+| Power-down current, clk stopped after en (own row) | at most 20 uA | 6.0 uA (ff_hot) | pdstop | met |
 
-Stretch rows: efficiency at 4 mA, typical, 75.8 % against 75 % (load, tt, schematic);
-efficiency gain from Scr at 1 mA, 4.4 points against 2 (recycle, tt, schematic, on an
-earlier keeper whose run bias drew 0.4 mA; not rerun since).
+Other figures of the same run: vd - vin/2 at 4 mA is -1.7 to -15.8 mV, the bottom
+plates stay between -0.073 V and vout + 0.05 V, and Scr never overlaps a switch
+(load). The model, the sequencer's own bench and flow, and the drawn core are not
+built yet.
 
-The device-stress rows are unmet. The worst devices are not in the converter's own
-blocks but pfets of the sequencer's standard cells (nor2_1, o32ai_1), where an internal
-pfet-stack node is driven past the rails by gate coupling in the simulation. They stand
-in signoff/pending with the other parts that are not built yet: the real-number model,
-the sequencer's own bench and flow, and the drawn core.
+The device-stress rows are unmet. In the ramp the worst device is the cascode of
+the keeper's run-bias level shifter (2.40 V at ff_hot, 2.53 V at ss_cold), and vd
+leaves vin/2 by up to 0.30 V as the run bias turns on; in clockstop it is a pfet of
+a sequencer standard cell, whose internal stack node is driven past the rails by gate
+coupling in the simulation. At ff_hot the load deck's operating point converged to a
+false solution in the keeper, so the load rows were not measured there. Every
+such row stands in signoff/pending with its reason.
 
 ## Use
 
@@ -82,19 +87,23 @@ pending list, `signoff/pending`, each with its reason.
 
 ## Run times
 
-One thread a run, eight runs sharing the machine, this revision's netlists
-(wall time of each `signoff sim` run). The plan's budgets were set before any
-circuit existed; the sequencer's 700 transistors dominate every whole-circuit deck.
+Wall time of each run in the whole sign-off run above, one thread a run, eight runs
+sharing the machine. The plan's budgets were set before any circuit existed; the
+sequencer's 700 transistors dominate every whole-circuit deck.
 
-| Bench | Simulated | Run time | Plan's budget |
-| --- | --- | --- | --- |
-| load | 1.3 us | 6 min | 2 min |
-| wakeup | 1.25 us | 5.5 min | 4 min |
-| ramp | 12.3 us | RAMP_T | 8 min |
-| clockstop | 2.2 us | 7 min | 3 min |
-| nesting | 0.5 us | 0.7 min | 3 min |
+| Bench | Simulated | Runs | Mean run time | Longest | Plan's budget |
+| --- | --- | --- | --- | --- | --- |
+| load | 1.3 us | 13 | 4.9 min | 6.0 min | 2 min |
+| ramp | 12.3 us | 13 | 10.8 min | 12.1 min | 8 min |
+| wakeup | 1.25 us | 5 | 3.6 min | 4.6 min | 4 min |
+| clockstop | 2.2 us | 5 | 5.3 min | 5.5 min | 3 min |
+| powerdown | 4.5 us | 1 | 6.4 min | 6.4 min | 3 min |
+| noload | 1.3 us | 1 | 4.1 min | 4.1 min | 3 min |
+| recycle | 1.9 us | 1 | 6.3 min | 6.3 min | 3 min |
+| nesting | 0.5 us | 5 | 0.5 min | 0.5 min | 3 min |
+| pdstop | 10 us | 1 | 8.9 min | 8.9 min | 3 min |
 
-A whole sign-off run takes about an hour on 8 cores, against the aim of 30 minutes.
+The whole sign-off run took 43 minutes on 8 cores, against the aim of 30 minutes.
 
 ## Files
 

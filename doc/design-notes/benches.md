@@ -31,3 +31,19 @@ stress measurement reported (3.3 V in clockstop at ff_hot). The decks that hold
 the sequencer now start from a plain operating point in reset, which is the
 frozen state by design: clk_sw low, SC1 with S2 and S4 on, SC2 with S1 and S3 on,
 the floor strong.
+
+## False operating point in the load deck at ff_hot
+
+In the first whole sign-off run the load deck at ff_hot started from an operating
+point with 1553 V on the node between the keeper's run level shifter mirror and
+its 1 Mohm res_xhigh_po pull-down (ls_u_run). ngspice's dynamic gmin stepping
+failed and true gmin stepping then converged to this solution, which the kit's
+voltage-dependent resistor model allows. Power good never rose, so ratio,
+efficiency and ripple were not measured at ff_hot. The other corners and the
+clockstop deck at ff_hot, which also starts with the load attached, converged to
+the physical point. A .nodeset on vd and vout was tried but its operating point
+did not finish in the time available; the rows stand in signoff/pending.
+The same run notes that the load and recycle decks reached their operating point
+only through ngspice's transient fallback at some corner, so a node may start
+unsettled there; their figures are taken after power good, hundreds of
+nanoseconds later.

@@ -127,6 +127,21 @@ They now use 40 reference widths each, 63 uA from vin at tt (keeper alone, run
 high, floor weak). A 100 uA step now moves vd by more than 20 mV; the whole-circuit
 benches print vd_error_mv, which is the figure that matters for stress.
 
+## vd dip and cascode stress when the run bias turns on
+
+In the whole-circuit ramp deck, vd leaves vin/2 by up to 0.30 V while the
+converter runs (ff_hot and ss_cold), and the run level shifter's cascode
+(MNls2run, drain to source) reaches 2.40 V at ff_hot and 2.53 V at ss_cold. A
+shortened run of the same sequence at ff_hot (no input ramp) puts both at the
+moment run rises: the cascode peaks 0.3 ns after it, and vd falls 0.34 V below
+vin/2. The delay stage in front of the lower run switch (MNdrunbias 0.42/0.15,
+MPdrunbias 0.42/3, 100 fF) slows only the falling edge of runbias, so the sink
+side of the run pair turns on at once while the source side waits for the level
+shifter, and the sink discharges the 100 pF of vd for that time. The fix to try is
+a slow pull-down in that stage as well (an nfet near 0.42/8), so that both edges of
+the lower switch follow the upper one, together with a limit on the cascode's first
+step. Neither has been simulated yet, and the stress rows stay pending.
+
 ## Open items
 
 - In the clock deck at ff_hot (3.6 V), a per-device check of terminal voltages
