@@ -62,8 +62,9 @@ first circuit takes in.
      - Nested deadtimes: the upper noc_gen takes its long taps, the lower one
        its short taps, the lower path is delayed to place the lower deadtime
        inside the upper one, and the Scr window lies inside the lower deadtime.
-       At the switch gates at tt the deadtimes are 1.88 and 1.36 ns; the nesting
-       bench holds every margin to at least 0.1 ns at every corner.
+       At the switch gates at tt the deadtimes are 1.87 and 1.33 ns and the Scr
+       window 0.53 ns (nesting deck, whole sign-off run); the nesting rows hold
+       every margin to at least 0.1 ns at every corner.
      - nesting (own rows nesting_open, nesting_close, scr_guard, and the
        planted deadtime slip), load (bot_min_v, bot_max_v, scr_overlap_ns),
        recycle, stress rows

@@ -26,8 +26,9 @@ sequencer's standard cells also use the kit's pfet_01v8_hvt).
 ## Results
 
 Worst figure of each row over its corners, from the whole sign-off run
-(`signoff run signoff/lifcap.toml`) of this revision's circuit, on a clean clone, on
-the schematic: own leaf cells from xschem, the sequencer's standard cells from the
+(`signoff run signoff/lifcap.toml` through `.ci/run` on a clean clone of commit
+f97dae5, whose circuit and benches this revision keeps unchanged), on the
+schematic: own leaf cells from xschem, the sequencer's standard cells from the
 kit's extracted layouts. Corners: tt (3.3 V, 27 C), ss_hot and ss_cold (3.0 V, 85 C
 and 0 C), ff_hot and ff_cold (3.6 V, 85 C and 0 C); stress rows at 3.6 V.
 
