@@ -54,7 +54,7 @@ and 0 C), ff_hot and ff_cold (3.6 V, 85 C and 0 C); stress rows at 3.6 V.
 | Power-down current, clk stopped after en (own row) | at most 20 uA | 6.0 uA (ff_hot) | pdstop | met |
 
 Other figures of the same run: vd - vin/2 at 4 mA is -1.7 to -15.8 mV, the bottom
-plates stay between -0.073 V and vout + 0.05 V, and Scr never overlaps a switch
+plates stay between -0.073 V and vout + 0.09 V (ss_cold), and Scr never overlaps a switch
 (load). The model, the sequencer's own bench and flow, and the drawn core are not
 built yet.
 
