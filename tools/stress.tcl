@@ -3,8 +3,14 @@
 # .control section:
 #
 #   save <the deck's own vectors>
-#   shell tclsh $ROOT/tools/stress.tcl plan run.sp stress
+#   shell tclsh $ROOT/tools/stress.tcl plan run.sp stress vin
 #   source stress.run
+#
+# With a rail node named (vin above), every node of the kit primitives must
+# start between -0.5 V and the rail's first value + 0.5 V, or the run fails:
+# a deck that starts from a state reached physically never trips it, while an
+# operating point rescued onto a false branch or with floating stack nodes
+# does.
 #
 # stress.run saves the nodes of the kit primitives, runs the deck's analysis
 # and sources stress.eval, which prints stress_v.  A deck that runs its own
@@ -373,7 +379,7 @@ proc stress::write_file {path lines} {
     close $channel
 }
 
-proc stress::write_scripts {prefix} {
+proc stress::write_scripts {prefix rail} {
     variable primitives
     variable pairs
 
@@ -386,6 +392,9 @@ proc stress::write_scripts {prefix} {
         }
     }
     set nodes [lsort [dict keys $nodes]]
+    if {$rail ne "" && $rail ni $nodes} {
+        fail "rail $rail is no node of a kit primitive"
+    }
 
     # ngspice refuses a command of more than 1000 arguments
     set run [list "*ng_script"]
@@ -406,6 +415,19 @@ proc stress::write_scripts {prefix} {
     # 17 s with it.
     lappend eval "let stress_heap = vector(3500000)" "unlet stress_heap"
 
+    # first point against the rail
+    if {$rail ne ""} {
+        lappend eval "let stress_high = [vector $rail]\[0\] + 0.5"
+        foreach net $nodes {
+            set text "stress error: node [quote $net] starts at \$&stress_first V,\
+                outside -0.5 V to [quote $rail] + 0.5 V"
+            lappend eval "let stress_first = [vector $net]\[0\]" \
+                "if stress_first lt -0.5" "echo \"$text\"" "quit 1" "end" \
+                "if stress_first gt stress_high" "echo \"$text\"" "quit 1" "end"
+        }
+    }
+
+    lappend eval "let stress_end = vecmax(time)" "let stress_at = 0"
     if {[dict size $pairs] == 0} {
         lappend eval "let stress_worst = 0" \
             "set stress_where = \"none, every primitive has its terminals on one net\""
@@ -426,6 +448,7 @@ proc stress::write_scripts {prefix} {
         if {[dict get $info count] > 1} {
             append where ", shared by [dict get $info count] devices"
         }
+        # the time of the worst point is the first time the pair reaches it
         lappend eval "let stress_pair = -1" \
             "let stress_pair = vecmax($expression)" \
             "if stress_pair lt 0" \
@@ -433,11 +456,13 @@ proc stress::write_scripts {prefix} {
             "quit 1" "end" \
             "if stress_pair gt stress_worst" \
             "let stress_worst = stress_pair" \
-            "set stress_where = \"$where\"" "end"
+            "set stress_where = \"$where\"" \
+            "let stress_late = ($expression ge stress_pair) * (stress_end - time)" \
+            "let stress_at = 1e9 * (stress_end - vecmax(stress_late))" "end"
     }
-    lappend eval "echo \"stress worst: \$stress_where, \$&stress_worst V\"" \
+    lappend eval "echo \"stress worst: \$stress_where, \$&stress_worst V at \$&stress_at ns\"" \
         "echo \"stress_v = \$&stress_worst\"" \
-        "unlet stress_points stress_pair"
+        "unlet stress_points stress_pair stress_end"
 
     write_file $prefix.save $nodes
     write_file $prefix.eval $eval
@@ -445,7 +470,7 @@ proc stress::write_scripts {prefix} {
     return [list [llength $primitives] [llength $nodes] [dict size $pairs]]
 }
 
-proc stress::plan {deck prefix} {
+proc stress::plan {deck prefix rail} {
     variable open
     variable top
     variable primitives
@@ -459,18 +484,18 @@ proc stress::plan {deck prefix} {
     if {$primitives eq ""} {
         fail "no kit primitives in $deck"
     }
-    lassign [write_scripts $prefix] devices nodes count
+    lassign [write_scripts $prefix $rail] devices nodes count
     puts "stress plan: $devices primitives, $nodes nodes, $count node pairs"
 }
 
 proc stress::main {arguments} {
-    if {[llength $arguments] != 3 || [lindex $arguments 0] ne "plan"} {
-        puts stderr "usage: tclsh stress.tcl plan DECK PREFIX"
+    if {[llength $arguments] ni {3 4} || [lindex $arguments 0] ne "plan"} {
+        puts stderr "usage: tclsh stress.tcl plan DECK PREFIX ?RAIL?"
         exit 2
     }
-    lassign $arguments - deck prefix
+    lassign $arguments - deck prefix rail
     file delete -force $prefix.run $prefix.save $prefix.eval
-    if {[catch {plan $deck $prefix} message options]} {
+    if {[catch {plan $deck $prefix $rail} message options]} {
         if {[dict get $options -errorcode] ne "STRESS"} {
             set message "internal error: $message"
         }

@@ -9,9 +9,21 @@ set tool [file join $root tools stress.tcl]
 # name, files copied into the run folder (source and target), expectation
 set cases {
     known {{known.sp run.sp}}
-        {value 1.50 device xm1 terminals d-b}
+        {value 1.50 device xm1 terminals d-b at 1.0}
     negative {{negative.sp run.sp}}
-        {value 1.70 device xm1 terminals d-s}
+        {value 1.70 device xm1 terminals d-s at 1.0}
+    timing_late {{timing_late.sp run.sp}}
+        {value 1.80 device xlate terminals d-g at 1.5}
+    timing_early {{timing_early.sp run.sp}}
+        {value 1.80 device xearly terminals d-g at 0.5}
+    first_point {{first_point.sp run.sp}}
+        {value 2.20 device xm1 terminals d-s at 0.0}
+    first_point_high {{first_point_high.sp run.sp}}
+        {fail "node d starts at 2.4"}
+    first_point_low {{first_point_low.sp run.sp}}
+        {fail "node d starts at -0.6"}
+    first_point_norail {{first_point_norail.sp run.sp}}
+        {fail "rail vnone is no node"}
     order_low_first {{order_low_first.sp run.sp}}
         {value 1.60 device xhigh terminals d-g}
     order_high_first {{order_high_first.sp run.sp}}
@@ -35,7 +47,7 @@ set cases {
     saves_own {{saves_own.sp run.sp}}
         {value 1.20 device xm1 terminals d-b vectors {d mine s}}
     kit {{kit.sp run.sp} {kit_cells.spice cells.spice}}
-        {range {1.79 1.95}}
+        {range {1.79 1.95} primitives 6 inside x2.*}
     missing_deck {{other.sp run.sp}}
         {fail "no such file"}
     unterminated {{other.sp run.sp} {unterminated.cir netlist.cir}}
@@ -118,8 +130,19 @@ proc judge {expect status log} {
     if {![string is double -strict $value]} {
         return "figure $value is not a number"
     }
-    if {![regexp -line {^stress worst: (\S+) (\S+) (\S+) .*$} $log line device cell terminals]} {
-        return "no line naming the worst device"
+    if {![regexp -line {^stress worst: (\S+) (\S+) (\S+) .* at (\S+) ns$} $log line device cell terminals at]} {
+        return "no line naming the worst device and its time"
+    }
+    if {[dict exists $expect primitives]} {
+        if {![regexp -line {^stress plan: (\d+) primitives} $log - count]} {
+            return "no plan line"
+        }
+        if {$count != [dict get $expect primitives]} {
+            return "$count primitives, expected [dict get $expect primitives]"
+        }
+    }
+    if {[dict exists $expect inside] && ![string match [dict get $expect inside] $device]} {
+        return "worst device $device is not inside [dict get $expect inside]"
     }
     if {[string first " = " $line] >= 0} {
         return "the device line reads as a figure"
@@ -137,6 +160,9 @@ proc judge {expect status log} {
     set wanted "[dict get $expect device] [dict get $expect terminals]"
     if {"$device $terminals" ne $wanted} {
         return "worst $device $terminals, expected $wanted"
+    }
+    if {[dict exists $expect at] && abs($at - [dict get $expect at]) > 0.02} {
+        return "worst point at $at ns, expected [dict get $expect at] ns"
     }
     if {[dict exists $expect vectors]} {
         set kept {}
