@@ -6,6 +6,10 @@
 #   shell tclsh $ROOT/tools/stress.tcl plan run.sp stress vin
 #   source stress.run
 #
+# A deck that sweeps its supply in a DC analysis names the sweep's scale as a
+# fourth argument (plan run.sp stress vin v-sweep); the worst point is then
+# given at that scale's value instead of a time.
+#
 # With a rail node named (vin above), every node of the kit primitives must
 # start between -0.5 V and the rail's first value + 0.5 V, or the run fails:
 # a deck that starts from a state reached physically never trips it, while an
@@ -379,7 +383,7 @@ proc stress::write_file {path lines} {
     close $channel
 }
 
-proc stress::write_scripts {prefix rail} {
+proc stress::write_scripts {prefix rail scale} {
     variable primitives
     variable pairs
 
@@ -404,9 +408,11 @@ proc stress::write_scripts {prefix rail} {
     lappend run "run" "source $prefix.eval"
 
     set eval [list "*ng_script"]
-    lappend eval "let stress_points = 0" "let stress_points = length(time)" \
+    set axis [expr {$scale eq "time" ? "time" : [vector $scale]}]
+    set kind [expr {$scale eq "time" ? "a transient run" : "a sweep of $scale"}]
+    lappend eval "let stress_points = 0" "let stress_points = length($axis)" \
         "if stress_points lt 2" \
-        "echo \"stress error: the current plot is not a transient run\"" \
+        "echo \"stress error: the current plot is not [quote $kind]\"" \
         "quit 1" "end"
 
     # Freeing one 28 MB vector raises glibc's mmap and trim thresholds, so
@@ -427,7 +433,7 @@ proc stress::write_scripts {prefix rail} {
         }
     }
 
-    lappend eval "let stress_end = vecmax(time)" "let stress_at = 0"
+    lappend eval "let stress_end = vecmax($axis)" "let stress_at = 0"
     if {[dict size $pairs] == 0} {
         lappend eval "let stress_worst = 0" \
             "set stress_where = \"none, every primitive has its terminals on one net\""
@@ -457,10 +463,16 @@ proc stress::write_scripts {prefix rail} {
             "if stress_pair gt stress_worst" \
             "let stress_worst = stress_pair" \
             "set stress_where = \"$where\"" \
-            "let stress_late = ($expression ge stress_pair) * (stress_end - time)" \
-            "let stress_at = 1e9 * (stress_end - vecmax(stress_late))" "end"
+            "let stress_late = ($expression ge stress_pair) * (stress_end - $axis)" \
+            "let stress_at = stress_end - vecmax(stress_late)" "end"
     }
-    lappend eval "echo \"stress worst: \$stress_where, \$&stress_worst V at \$&stress_at ns\"" \
+    if {$scale eq "time"} {
+        lappend eval "let stress_at = 1e9 * stress_at" \
+            "echo \"stress worst: \$stress_where, \$&stress_worst V at \$&stress_at ns\""
+    } else {
+        lappend eval "echo \"stress worst: \$stress_where, \$&stress_worst V at [quote $scale] \$&stress_at\""
+    }
+    lappend eval \
         "echo \"stress_v = \$&stress_worst\"" \
         "unlet stress_points stress_pair stress_end"
 
@@ -470,7 +482,7 @@ proc stress::write_scripts {prefix rail} {
     return [list [llength $primitives] [llength $nodes] [dict size $pairs]]
 }
 
-proc stress::plan {deck prefix rail} {
+proc stress::plan {deck prefix rail scale} {
     variable open
     variable top
     variable primitives
@@ -484,18 +496,21 @@ proc stress::plan {deck prefix rail} {
     if {$primitives eq ""} {
         fail "no kit primitives in $deck"
     }
-    lassign [write_scripts $prefix $rail] devices nodes count
+    lassign [write_scripts $prefix $rail $scale] devices nodes count
     puts "stress plan: $devices primitives, $nodes nodes, $count node pairs"
 }
 
 proc stress::main {arguments} {
-    if {[llength $arguments] ni {3 4} || [lindex $arguments 0] ne "plan"} {
-        puts stderr "usage: tclsh stress.tcl plan DECK PREFIX ?RAIL?"
+    if {[llength $arguments] ni {3 4 5} || [lindex $arguments 0] ne "plan"} {
+        puts stderr "usage: tclsh stress.tcl plan DECK PREFIX ?RAIL? ?SCALE?"
         exit 2
     }
-    lassign $arguments - deck prefix rail
+    lassign $arguments - deck prefix rail scale
+    if {$scale eq ""} {
+        set scale time
+    }
     file delete -force $prefix.run $prefix.save $prefix.eval
-    if {[catch {plan $deck $prefix $rail} message options]} {
+    if {[catch {plan $deck $prefix $rail $scale} message options]} {
         if {[dict get $options -errorcode] ne "STRESS"} {
             set message "internal error: $message"
         }

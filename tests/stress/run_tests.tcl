@@ -24,6 +24,10 @@ set cases {
         {fail "node d starts at -0.6"}
     first_point_norail {{first_point_norail.sp run.sp}}
         {fail "rail vnone is no node"}
+    sweep {{sweep.sp run.sp}}
+        {value 1.80 device xm1 terminals d-s at 1.0}
+    sweep_as_time {{sweep_as_time.sp run.sp}}
+        {fail "not a transient run"}
     order_low_first {{order_low_first.sp run.sp}}
         {value 1.60 device xhigh terminals d-g}
     order_high_first {{order_high_first.sp run.sp}}
@@ -130,7 +134,8 @@ proc judge {expect status log} {
     if {![string is double -strict $value]} {
         return "figure $value is not a number"
     }
-    if {![regexp -line {^stress worst: (\S+) (\S+) (\S+) .* at (\S+) ns$} $log line device cell terminals at]} {
+    if {![regexp -line {^stress worst: (\S+) (\S+) (\S+) .* at (\S+) ns$} $log line device cell terminals at]
+        && ![regexp -line {^stress worst: (\S+) (\S+) (\S+) .* at v-sweep (\S+)$} $log line device cell terminals at]} {
         return "no line naming the worst device and its time"
     }
     if {[dict exists $expect primitives]} {
