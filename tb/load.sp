@@ -1,31 +1,34 @@
-lifcap load: 4 mA and 2 nF, from a state near steady state
+lifcap load: 4 mA and 2 nF in steady state, after a supply ramp in reset
 .include $ROOT/tb/harness.spice
 .include $ROOT/spice/lifcap.spice
 .include $ROOT/spice/gate_driver.spice
 .include $ROOT/spice/lifcap_core.spice
 .include $ROOT/build/sequencer/lifcap_sequencer.spice
-.options num_threads=1 klu
+.options num_threads=1 klu gminsteps=0
 
 .param vlogic={vdd/2}
-.param vexp={vdd/2-0.07}
-.param rl={vexp/4m}
+* sized for at least 4.0 mA at the lowest ratio of the corners
+.param rl={(vdd/2-0.12)/4m}
 
-vsup vsup 0 {vdd}
-vclk clk_src 0 pulse(0 {vlogic} 0.2n 100p 100p 4.9n 10n)
-vrst rst_src 0 pwl(0 0 40n 0 40.1n {vlogic})
-ven en_src 0 pwl(0 0 60n 0 60.1n {vlogic})
-vrec rec_src 0 {vlogic}
+* power-up from 0 V in reset, so that every node starts where a supply ramp
+* leaves it
+vsup vsup 0 pwl(0 0 1u {vdd})
+vrec rec_src 0 pwl(0 0 1u {vlogic})
+vclk clk_src 0 pulse(0 {vlogic} 1u 100p 100p 4.9n 10n)
+vrst rst_src 0 pwl(0 0 1.1u 0 1.1001u {vlogic})
+ven en_src 0 pwl(0 0 1.15u 0 1.1501u {vlogic})
 vload vout load 0
 rload load 0 {rl}
 
 
-.tran 200p 1.3u
+.tran 200p 2.4u
 .control
+optran 0 0 1 0 0 0
 save vin vout vsup pgood xdut.vd xdut.clk_sw xdut.pre_en i(vsup) i(vload)
 save xdut.xcore.bot1 xdut.xcore.bot2 xdut.xcore.xscr.g
 save xdut.xcore.g1a xdut.xcore.g2a xdut.xcore.g3a xdut.xcore.g4a
 save xdut.xcore.g1b xdut.xcore.g2b xdut.xcore.g3b xdut.xcore.g4b
-shell tclsh $ROOT/tools/stress.tcl plan run.sp stress
+shell tclsh $ROOT/tools/stress.tcl plan run.sp stress vin
 source stress.run
 
 * window: 20 periods, starting 0.1 us after power good
@@ -81,5 +84,9 @@ echo "bot_min_v = $&bot_min_v"
 echo "bot_max_v = $&bot_max_v"
 echo "scr_overlap_ns = $&scr_overlap_ns"
 echo "iout_ma = $&iout_ma"
+if iout_ma lt 4
+  echo "load error: the resistor draws $&iout_ma mA, less than 4 mA"
+  quit 1
+end
 .endc
 .end

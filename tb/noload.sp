@@ -4,19 +4,22 @@ lifcap noload: 50 MHz, no resistor
 .include $ROOT/spice/gate_driver.spice
 .include $ROOT/spice/lifcap_core.spice
 .include $ROOT/build/sequencer/lifcap_sequencer.spice
-.options num_threads=1 klu
+.options num_threads=1 klu gminsteps=0
 
 .param vlogic={vdd/2}
 
-vsup vsup 0 {vdd}
-vclk clk_src 0 pulse(0 {vlogic} 0.2n 100p 100p 4.9n 10n)
-vrst rst_src 0 pwl(0 0 40n 0 40.1n {vlogic})
-ven en_src 0 pwl(0 0 60n 0 60.1n {vlogic})
-vrec rec_src 0 {vlogic}
+* power-up from 0 V in reset, so that every node starts where a supply ramp
+* leaves it
+vsup vsup 0 pwl(0 0 1u {vdd})
+vrec rec_src 0 pwl(0 0 1u {vlogic})
+vclk clk_src 0 pulse(0 {vlogic} 1u 100p 100p 4.9n 10n)
+vrst rst_src 0 pwl(0 0 1.1u 0 1.1001u {vlogic})
+ven en_src 0 pwl(0 0 1.15u 0 1.1501u {vlogic})
 
 
-.tran 200p 1.3u
+.tran 200p 2.4u
 .control
+optran 0 0 1 0 0 0
 save vin vout vsup pgood xdut.vd i(vsup)
 run
 meas tran tpg when v(pgood)=0.7 rise=1

@@ -4,7 +4,7 @@ lifcap ramp: input ramp in reset, power-down, wake-up, steady state, en falling 
 .include $ROOT/spice/gate_driver.spice
 .include $ROOT/spice/lifcap_core.spice
 .include $ROOT/build/sequencer/lifcap_sequencer.spice
-.options num_threads=1 klu trtol=1
+.options num_threads=1 klu trtol=1 gminsteps=0
 
 .param vlogic={vdd/2}
 .param rl={(vdd/2-0.07)/4m}
@@ -15,7 +15,7 @@ vsup vsup 0 pwl(0 0 10u {vdd})
 vclk clk_src 0 pulse(0 {vlogic} 9.8u 100p 100p 4.9n 10n)
 vrst rst_src 0 pwl(0 0 10.0u 0 10.0001u {vlogic})
 ven en_src 0 pwl(0 0 10.2u 0 10.2001u {vlogic} 11.1u {vlogic} 11.1001u 0)
-vrec rec_src 0 {vlogic}
+vrec rec_src 0 pwl(0 0 10u {vlogic})
 
 * the load comes with en and stays 1 us after en falls
 vlsw lsw_ctl 0 pwl(0 0 10.2u 0 10.2001u 1 12.1u 1 12.1001u 0)
@@ -28,8 +28,9 @@ rload load 0 {rl}
 * counter right at that cap, and the deck checks the power-good time it gives
 .tran 1n 12.3u
 .control
+optran 0 0 1 0 0 0
 save vin vout vsup pgood xdut.vd i(vsup)
-shell tclsh $ROOT/tools/stress.tcl plan run.sp stress
+shell tclsh $ROOT/tools/stress.tcl plan run.sp stress vin
 source stress.run
 
 * midpoint error over the run once the rail is up

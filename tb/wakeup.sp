@@ -4,17 +4,19 @@ lifcap wakeup: sequenced start from power-down with 2 nF and a 4 mA resistor app
 .include $ROOT/spice/gate_driver.spice
 .include $ROOT/spice/lifcap_core.spice
 .include $ROOT/build/sequencer/lifcap_sequencer.spice
-.options num_threads=1 klu
+.options num_threads=1 klu gminsteps=0
 
 .param vlogic={vdd/2}
-.param vexp={vdd/2-0.07}
-.param rl={vexp/4m}
+* sized for at least 4.0 mA at the lowest ratio of the corners
+.param rl={(vdd/2-0.12)/4m}
 
-vsup vsup 0 {vdd}
-vclk clk_src 0 pulse(0 {vlogic} 0.2n 100p 100p 4.9n 10n)
-vrst rst_src 0 pwl(0 0 40n 0 40.1n {vlogic})
-ven en_src 0 pwl(0 0 100n 0 100.1n {vlogic})
-vrec rec_src 0 {vlogic}
+* power-up from 0 V in reset, so that every node starts where a supply ramp
+* leaves it
+vsup vsup 0 pwl(0 0 1u {vdd})
+vrec rec_src 0 pwl(0 0 1u {vlogic})
+vclk clk_src 0 pulse(0 {vlogic} 1u 100p 100p 4.9n 10n)
+vrst rst_src 0 pwl(0 0 1.1u 0 1.1001u {vlogic})
+ven en_src 0 pwl(0 0 1.2u 0 1.2001u {vlogic})
 
 * the resistor is applied with en
 .model sload sw(vt=0.5 vh=0.05 ron=0.01 roff=1e12)
@@ -23,15 +25,16 @@ vload lsw load 0
 rload load 0 {rl}
 
 
-.tran 200p 1.25u
+.tran 200p 2.35u
 .control
+optran 0 0 1 0 0 0
 save vin vout vsup pgood en xdut.vd xdut.clk_sw xdut.pre_en i(vsup) i(vload)
 run
 
 * the start must end in conversion: power good, floor released, 50 MHz
 meas tran ten when v(en)=0.5 rise=1
 meas tran tpg when v(pgood)=0.7 rise=1
-let tend = 1.25u
+let tend = 2.35u
 let t1 = tend - 0.25u
 meas tran preend max xdut.pre_en from=$&t1 to=$&tend
 let tw = tend - 0.1u
