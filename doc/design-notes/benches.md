@@ -22,15 +22,41 @@ counter carry (87 became 95), so the 25 MHz step came out short and power good c
 need the shorter step even though the analog figures do not, so every deck that
 holds the sequencer runs `.tran 200p`.
 
-## Initial conditions and floating cell nodes
+## Operating points rescued by gmin stepping
 
-The first whole-circuit decks set `.ic` on vout, vd and the plates. ngspice then
-had to fall back to gmin stepping, and nodes inside standard-cell stacks that had
-no DC path came out of the operating point at arbitrary voltages, which the
-stress measurement reported (3.3 V in clockstop at ff_hot). The decks that hold
-the sequencer now start from a plain operating point in reset, which is the
-frozen state by design: clk_sw low, SC1 with S2 and S4 on, SC2 with S1 and S3 on,
-the floor strong.
+The first whole-circuit decks started from a plain operating point in reset. At
+every corner ngspice needed true gmin stepping to find it, and nodes inside
+standard-cell stacks that have no DC path came out at arbitrary voltages, which
+the stress measurement then reported (3.3 V in clockstop at ff_hot). At ff_hot the
+load deck converged to a false solution with 1553 V on the keeper's run-shifter
+node (next note).
+
+Source stepping alone does not rescue these decks either. At the full supply in
+reset it fails at tt (run of the load deck with `optran 0 0 1 0 0 0`), and a DC
+sweep of the supply through the whole circuit stops near 0.6 V, while the keeper
+alone and the gate driver alone with an ideal vd sweep to 3.6 V (hand runs at tt).
+Nodesets on vd, vout and the divider midpoint made source stepping converge, but
+onto the false branch: vd at 4.9 V and -1382 V on ls_u_run. The transient
+operating point with ramped supplies (`optran 0 0 0 20n 15u 10u`) diverged in the
+res_xhigh_po body expression.
+
+Every whole-circuit deck now starts with all sources at 0 V, where the operating
+point is trivial, and ramps the supply in the transient itself: 1 us in reset for
+load, wakeup, noload, recycle, clockstop, powerdown and pdstop, 10 us for ramp and
+pdsettle. The decks set `gminsteps=0` and `optran 0 0 1 0 0 0`, so an operating
+point that needs gmin stepping or a transient stops the run with an error instead
+of being rescued. The stress measurement also fails the run when any node of a kit
+primitive starts outside -0.5 V to vin + 0.5 V.
+
+## Divider midpoint after a fast power-up
+
+After the 1 us power-up ramp the keeper's divider midpoint nm sat 0.13 V above
+vin/2 and decayed slowly (0.09 V 1.4 us later), and vd followed it, so the load
+deck read a vd error of +72 mV at tt where the old operating-point start gave
+-7 mV (hand run of the load deck at tt with a 1 ns step cap). The string carries
+about 1 uA into 10 pF at na, nb and nm, so it needs microseconds to settle after a
+fast ramp. The figure is left as the circuit gives it; the 10 us ramp of the
+ramp deck is the power-up that the specification names.
 
 ## False operating point in the load deck at ff_hot
 
