@@ -59,6 +59,58 @@ let swon = (vin - xdut.xcore.g1a gt on) + (xdut.xcore.g2a - vout gt on)
 let both = scron * (swon gt 0)
 meas tran tov integ both from=$&t1 to=$&t2
 
+* nesting at the switch gates, one falling and one rising edge of clk_sw
+meas tran vdn avg xdut.vd from=$&t1 to=$&t2
+let mu = (vi + vdn)/2
+let ml = vdn/2
+let swl = vdn/2
+meas tran tcf when xdut.clk_sw=$&swl fall=1 td=$&t1
+meas tran tcr when xdut.clk_sw=$&swl rise=1 td=$&tcf
+let tf = tcf - 2n
+let tr = tcr - 2n
+meas tran u1 when xdut.xcore.g1a=$&mu rise=1 td=$&tf
+meas tran u2 when xdut.xcore.g2b=$&mu fall=1 td=$&tf
+meas tran l1 when xdut.xcore.g3a=$&ml rise=1 td=$&tf
+meas tran l2 when xdut.xcore.g4b=$&ml fall=1 td=$&tf
+meas tran l3 when xdut.xcore.g4a=$&ml rise=1 td=$&tf
+meas tran l4 when xdut.xcore.g3b=$&ml fall=1 td=$&tf
+meas tran u3 when xdut.xcore.g2a=$&mu rise=1 td=$&tf
+meas tran u4 when xdut.xcore.g1b=$&mu fall=1 td=$&tf
+meas tran s1 when xdut.xcore.xscr.g=$&ml rise=1 td=$&tf
+meas tran s2 when xdut.xcore.xscr.g=$&ml fall=1 td=$&tf
+meas tran v1 when xdut.xcore.g2a=$&mu fall=1 td=$&tr
+meas tran v2 when xdut.xcore.g1b=$&mu rise=1 td=$&tr
+meas tran k1 when xdut.xcore.g4a=$&ml fall=1 td=$&tr
+meas tran k2 when xdut.xcore.g3b=$&ml rise=1 td=$&tr
+meas tran k3 when xdut.xcore.g3a=$&ml fall=1 td=$&tr
+meas tran k4 when xdut.xcore.g4b=$&ml rise=1 td=$&tr
+meas tran v3 when xdut.xcore.g1a=$&mu fall=1 td=$&tr
+meas tran v4 when xdut.xcore.g2b=$&mu rise=1 td=$&tr
+meas tran r1 when xdut.xcore.xscr.g=$&ml rise=1 td=$&tr
+meas tran r2 when xdut.xcore.xscr.g=$&ml fall=1 td=$&tr
+compose lo_open values $&l1 $&l2
+compose up_open values $&u1 $&u2
+compose lo_close values $&l3 $&l4
+compose up_close values $&u3 $&u4
+compose lo_open2 values $&k1 $&k2
+compose up_open2 values $&v1 $&v2
+compose lo_close2 values $&k3 $&k4
+compose up_close2 values $&v3 $&v4
+let m1 = vecmin(lo_open) - vecmax(up_open)
+let m2 = vecmin(up_close) - vecmax(lo_close)
+let m3 = s1 - vecmax(lo_open)
+let m4 = vecmin(lo_close) - s2
+let m5 = vecmin(lo_open2) - vecmax(up_open2)
+let m6 = vecmin(up_close2) - vecmax(lo_close2)
+let m7 = r1 - vecmax(lo_open2)
+let m8 = vecmin(lo_close2) - r2
+compose mo values $&m1 $&m5
+compose mc values $&m2 $&m6
+compose ms values $&m3 $&m4 $&m7 $&m8
+let nest_open_ns = 1e9*vecmin(mo)
+let nest_close_ns = 1e9*vecmin(mc)
+let scr_guard_ns = 1e9*vecmin(ms)
+
 let ratio = vo/vi
 let efficiency_pct = 100*pout/pin
 let ripple_mv = 1000*vpp
@@ -84,6 +136,9 @@ echo "bot_min_v = $&bot_min_v"
 echo "bot_max_v = $&bot_max_v"
 echo "scr_overlap_ns = $&scr_overlap_ns"
 echo "iout_ma = $&iout_ma"
+echo "nest_open_ns = $&nest_open_ns"
+echo "nest_close_ns = $&nest_close_ns"
+echo "scr_guard_ns = $&scr_guard_ns"
 if iout_ma lt 4
   echo "load error: the resistor draws $&iout_ma mA, less than 4 mA"
   quit 1

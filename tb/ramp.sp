@@ -24,9 +24,10 @@ sload vout lsw lsw_ctl 0 sload
 vload lsw load 0
 rload load 0 {rl}
 
-* quiet stretches dominate, so the step cap is 1 ns; trtol=1 keeps the sequencer's
-* counter right at that cap, and the deck checks the power-good time it gives
-.tran 1n 12.3u
+* trtol=1 keeps the sequencer's counter right at a 1 ns step, and the deck checks
+* the power-good time it gives; the ramp itself needs no step cap, so only the
+* clock's edges and the truncation error set the step (20 ns at most)
+.tran 1n 12.3u 0 20n
 .control
 optran 0 0 1 0 0 0
 save vin vout vsup pgood xdut.vd i(vsup)
