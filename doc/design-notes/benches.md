@@ -73,3 +73,15 @@ The same run notes that the load and recycle decks reached their operating point
 only through ngspice's transient fallback at some corner, so a node may start
 unsettled there; their figures are taken after power good, hundreds of
 nanoseconds later.
+
+## Levers tried on the run time
+
+Each lever was tried on one deck at tt and its figures compared with the
+unchanged deck. Times are CPU time of the ngspice process on the 8-core
+machine of this revision, most of them with other runs sharing it.
+
+| Lever | Deck | Result |
+| --- | --- | --- |
+| `bypass=1` | load | 3.0 against 4.3 CPU-minutes, but efficiency 113 % and ratio 0.23: the device bypass gives wrong currents here, so it is not used |
+| 1 ns cap with trtol=1 instead of 200 ps | load | 11.2 against 7.1 CPU-minutes, equal figures (efficiency 75.93 against 75.89 %, vd error 72.7 against 72.5 mV): trtol=1 costs more steps on the edges than the 200 ps cap costs between them |
+| ramp without its 1 ns cap (20 ns), trtol=1 kept | ramp | 13.6 against 15.6 CPU-minutes, power good at the same 0.661 us, stress 2.44 against 2.45 V: taken |
