@@ -10,8 +10,9 @@ lifcap clockstop: steady state at 4 mA, reference clock held for 1 us, an en gli
 * sized for at least 4.0 mA at the lowest ratio of the corners
 .param rl={(vdd/2-0.12)/4m}
 
-* power-up from 0 V in reset, so that every node starts where a supply ramp
-* leaves it
+* power-up from 0 V in reset: the run starts from the unpowered circuit (uic,
+* every node at 0 V), so no operating point is solved, and the supply ramp
+* brings every node where a real power-up leaves it
 vsup vsup 0 pwl(0 0 1u {vdd})
 vrec rec_src 0 pwl(0 0 1u {vlogic})
 * rst_n falls 3 ns into a high half of clk_sw and is held for 100 ns
@@ -26,7 +27,7 @@ vload vout load 0
 rload load 0 {rl}
 
 
-.tran 200p 3.7u
+.tran 200p 3.7u uic
 .control
 optran 0 0 1 0 0 0
 save vin vout vsup pgood clk xdut.clk_sw xdut.vd i(vsup)

@@ -8,8 +8,9 @@ lifcap noload: 50 MHz, no resistor
 
 .param vlogic={vdd/2}
 
-* power-up from 0 V in reset, so that every node starts where a supply ramp
-* leaves it
+* power-up from 0 V in reset: the run starts from the unpowered circuit (uic,
+* every node at 0 V), so no operating point is solved, and the supply ramp
+* brings every node where a real power-up leaves it
 vsup vsup 0 pwl(0 0 1u {vdd})
 vrec rec_src 0 pwl(0 0 1u {vlogic})
 vclk clk_src 0 pulse(0 {vlogic} 1u 100p 100p 4.9n 10n)
@@ -17,7 +18,7 @@ vrst rst_src 0 pwl(0 0 1.1u 0 1.1001u {vlogic})
 ven en_src 0 pwl(0 0 1.15u 0 1.1501u {vlogic})
 
 
-.tran 200p 2.4u
+.tran 200p 2.4u uic
 .control
 optran 0 0 1 0 0 0
 save vin vout vsup pgood xdut.vd i(vsup)

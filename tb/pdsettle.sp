@@ -18,7 +18,7 @@ vrec rec_src 0 0
 * the leak starts once the rail is up and draws its full current above 0.3 V
 bleak vout 0 i = {ileak}*tanh(max(v(vout), 0)/0.1)*u(time - 12u)
 
-.tran 100n 400u
+.tran 100n 400u uic
 .control
 optran 0 0 1 0 0 0
 save vin vout vsup xdut.vd xdut.pre_en xdut.xkeep.strong i(vsup)

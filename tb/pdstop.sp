@@ -10,8 +10,9 @@ lifcap pdstop: from steady state at 4 mA, en falls, clk stops 100 ns later, load
 * sized for at least 4.0 mA at the lowest ratio of the corners
 .param rl={(vdd/2-0.12)/4m}
 
-* power-up from 0 V in reset, so that every node starts where a supply ramp
-* leaves it
+* power-up from 0 V in reset: the run starts from the unpowered circuit (uic,
+* every node at 0 V), so no operating point is solved, and the supply ramp
+* brings every node where a real power-up leaves it
 vsup vsup 0 pwl(0 0 1u {vdd})
 vrec rec_src 0 pwl(0 0 1u {vlogic})
 vrst rst_src 0 pwl(0 0 1.1u 0 1.1001u {vlogic})
@@ -30,7 +31,7 @@ rload load 0 {rl}
 * the keeper's timer ends the strong floor within 8 us of en falling
 * quiet stretches dominate, so the step cap is 1 ns; trtol=1 keeps the sequencer's
 * counter right at that cap, and the deck checks the power-good time it gives
-.tran 1n 11.1u
+.tran 1n 11.1u uic
 .control
 optran 0 0 1 0 0 0
 save vin vout vsup pgood xdut.pre_en xdut.run i(vsup)

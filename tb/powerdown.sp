@@ -8,8 +8,9 @@ lifcap powerdown: en low, clock running, settled; input current averaged over a 
 
 .param vlogic={vdd/2}
 
-* power-up from 0 V in reset, so that every node starts where a supply ramp
-* leaves it
+* power-up from 0 V in reset: the run starts from the unpowered circuit (uic,
+* every node at 0 V), so no operating point is solved, and the supply ramp
+* brings every node where a real power-up leaves it
 vsup vsup 0 pwl(0 0 1u {vdd})
 vrec rec_src 0 pwl(0 0 1u {vlogic})
 vclk clk_src 0 pulse(0 {vlogic} 1u 100p 100p 4.9n 10n)
@@ -20,7 +21,7 @@ ven en_src 0 0
 * the sequencer keeps the strong floor for its 2 us window after reset
 * quiet stretches dominate, so the step cap is 1 ns; trtol=1 keeps the sequencer's
 * counter right at that cap
-.tran 1n 5.6u
+.tran 1n 5.6u uic
 .control
 optran 0 0 1 0 0 0
 save vin vout vsup xdut.pre_en xdut.vd i(vsup)

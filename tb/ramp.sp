@@ -27,7 +27,7 @@ rload load 0 {rl}
 * trtol=1 keeps the sequencer's counter right at a 1 ns step, and the deck checks
 * the power-good time it gives; the ramp itself needs no step cap, so only the
 * clock's edges and the truncation error set the step (20 ns at most)
-.tran 1n 12.3u 0 20n
+.tran 1n 12.3u 0 20n uic
 .control
 optran 0 0 1 0 0 0
 save vin vout vsup pgood xdut.vd i(vsup)

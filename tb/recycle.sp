@@ -9,8 +9,9 @@ lifcap recycle: efficiency at 1 mA with recycle high, then low
 .param vlogic={vdd/2}
 .param rl={(vdd/2-0.02)/1m}
 
-* power-up from 0 V in reset, so that every node starts where a supply ramp
-* leaves it
+* power-up from 0 V in reset: the run starts from the unpowered circuit (uic,
+* every node at 0 V), so no operating point is solved, and the supply ramp
+* brings every node where a real power-up leaves it
 vsup vsup 0 pwl(0 0 1u {vdd})
 vclk clk_src 0 pulse(0 {vlogic} 1u 100p 100p 4.9n 10n)
 vrst rst_src 0 pwl(0 0 1.1u 0 1.1001u {vlogic})
@@ -21,7 +22,7 @@ vload vout load 0
 rload load 0 {rl}
 
 
-.tran 200p 3.0u
+.tran 200p 3.0u uic
 .control
 optran 0 0 1 0 0 0
 save vin vout vsup pgood i(vsup) i(vload)

@@ -10,8 +10,9 @@ lifcap wakeup: sequenced start from power-down with 2 nF and a 4 mA resistor app
 * sized for at least 4.0 mA at the lowest ratio of the corners
 .param rl={(vdd/2-0.12)/4m}
 
-* power-up from 0 V in reset, so that every node starts where a supply ramp
-* leaves it
+* power-up from 0 V in reset: the run starts from the unpowered circuit (uic,
+* every node at 0 V), so no operating point is solved, and the supply ramp
+* brings every node where a real power-up leaves it
 vsup vsup 0 pwl(0 0 1u {vdd})
 vrec rec_src 0 pwl(0 0 1u {vlogic})
 vclk clk_src 0 pulse(0 {vlogic} 1u 100p 100p 4.9n 10n)
@@ -25,7 +26,7 @@ vload lsw load 0
 rload load 0 {rl}
 
 
-.tran 200p 2.35u
+.tran 200p 2.35u uic
 .control
 optran 0 0 1 0 0 0
 save vin vout vsup pgood en xdut.vd xdut.clk_sw xdut.pre_en i(vsup) i(vload)

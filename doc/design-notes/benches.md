@@ -40,12 +40,18 @@ onto the false branch: vd at 4.9 V and -1382 V on ls_u_run. The transient
 operating point with ramped supplies (`optran 0 0 0 20n 15u 10u`) diverged in the
 res_xhigh_po body expression.
 
-Every whole-circuit deck now starts with all sources at 0 V, where the operating
-point is trivial, and ramps the supply in the transient itself: 1 us in reset for
-load, wakeup, noload, recycle, clockstop, powerdown and pdstop, 10 us for ramp and
-pdsettle. The decks set `gminsteps=0` and `optran 0 0 1 0 0 0`, so an operating
-point that needs gmin stepping or a transient stops the run with an error instead
-of being rescued. The stress measurement also fails the run when any node of a kit
+Every whole-circuit deck now starts with all sources at 0 V and ramps the supply
+in the transient itself: 1 us in reset for load, wakeup, noload, recycle,
+clockstop, powerdown and pdstop, 10 us for ramp and pdsettle. At first the
+operating point with every source at 0 V was left to ngspice. Direct iteration
+failed there and source stepping converged, but after the keeper's run-bias
+rework source stepping failed at 0 V too, with vd wandering to 307 V (pdsettle at
+tt). The transient now starts from the unpowered circuit itself (`uic` with every
+node at 0 V), which is the exact state of a circuit with no supply, so no
+operating point is solved at all. The decks still set `gminsteps=0` and
+`optran 0 0 1 0 0 0`, so an operating point that needs gmin stepping or a
+transient stops the run with an error instead of being rescued if `uic` is ever
+dropped. The stress measurement also fails the run when any node of a kit
 primitive starts outside -0.5 V to vin + 0.5 V.
 
 ## Divider midpoint after a fast power-up
