@@ -18,26 +18,27 @@ vrst rst_src 0 pwl(0 0 1.1u 0 1.1001u {vlogic})
 ven en_src 0 0
 
 
-* the sequencer keeps the strong floor for its 2 us window after reset
+* pre_en stays high in power-down; the keeper's timer makes the floor weak
+* a few microseconds after reset, so the window starts at 7 us
 * quiet stretches dominate, so the step cap is 1 ns; trtol=1 keeps the sequencer's
 * counter right at that cap
-.tran 1n 5.6u uic
+.tran 1n 8.5u uic
 .control
 optran 0 0 1 0 0 0
-save vin vout vsup xdut.pre_en xdut.vd i(vsup)
+save vin vout vsup xdut.xkeep.strong xdut.vd i(vsup)
 run
-meas tran preend max xdut.pre_en from=4.1u to=5.6u
-if preend gt 0.5
-  echo "powerdown error: pre_en still high, the floor is not in power-down"
+meas tran strongend max xdut.xkeep.strong from=7u to=8.5u
+if strongend gt 0.5
+  echo "powerdown error: the strong floor is still on, the floor is not in power-down"
   quit 1
 end
-meas tran iin avg i(vsup) from=4.1u to=5.6u
+meas tran iin avg i(vsup) from=7u to=8.5u
 let iin_ua = -1e6*iin
 * a drifting rail would charge its capacitors inside the window
-meas tran vo1 find v(vout) at=4.1u
-meas tran vo2 find v(vout) at=5.6u
-meas tran vd1 find xdut.vd at=4.1u
-meas tran vd2 find xdut.vd at=5.6u
+meas tran vo1 find v(vout) at=7u
+meas tran vo2 find v(vout) at=8.5u
+meas tran vd1 find xdut.vd at=7u
+meas tran vd2 find xdut.vd at=8.5u
 let vout_drift_mv = 1000*(vo2 - vo1)
 let vd_drift_mv = 1000*(vd2 - vd1)
 echo "iin_ua = $&iin_ua"
