@@ -16,3 +16,14 @@ $(SEQUENCER_OUT)/lifcap_sequencer.spice: $(SEQUENCER_OUT)/lifcap_sequencer.v syn
 
 $(SEQUENCER_OUT)/cells.toml: $(SEQUENCER_OUT)/lifcap_sequencer.spice synth/cell_list.tcl
 	tclsh synth/cell_list.tcl $< $@
+
+# self-checking Icarus bench of the RTL, run by hand
+.PHONY: sequencer-bench
+sequencer-bench: $(SEQUENCER_OUT)/lifcap_sequencer_tb.vvp
+	vvp -n $< | tee $(SEQUENCER_OUT)/lifcap_sequencer_tb.log
+	grep -q '^failures = 0$$' $(SEQUENCER_OUT)/lifcap_sequencer_tb.log
+
+# iverilog warns that the bench's force is evaluated once, which is intended
+$(SEQUENCER_OUT)/lifcap_sequencer_tb.vvp: rtl/lifcap_sequencer.sv tb/sequencer/lifcap_sequencer_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^

@@ -1,7 +1,6 @@
 module lifcap_sequencer #(
   parameter int STEP_CYCLES = 16,
-  parameter int SETTLE_CYCLES = 16,
-  parameter int WINDOW_CYCLES = 200
+  parameter int SETTLE_CYCLES = 16
 ) (
   input  logic clk,
   input  logic en,
@@ -13,69 +12,61 @@ module lifcap_sequencer #(
 );
 
   localparam int LAST_CYCLE = 3 * STEP_CYCLES + SETTLE_CYCLES - 1;
-  localparam int COUNT_MAX = (LAST_CYCLE >= WINDOW_CYCLES) ? LAST_CYCLE + 1 : WINDOW_CYCLES;
-  localparam int WIDTH = $clog2(COUNT_MAX + 1);
+  localparam int WIDTH = $clog2(LAST_CYCLE + 1);
 
   // a step must end on a whole period of every slower rate
   if (STEP_CYCLES < 16 || STEP_CYCLES % 16 != 0)
     $error("STEP_CYCLES must be a positive multiple of 16");
 
-  logic window_done, settled;
-  logic en_meta, en_sync;
+  logic [2:0] en_sample;
+  logic en_start, en_stay;
+  logic settled;
   logic [WIDTH-1:0] count;
   logic gclk_root, gclk_state;
-  logic run_next, phase;
+  logic busy, frozen, phase, clk_sw_clear_n;
 
   // clock gates
+  // the state flops stop once power is good, and raw en reopens them
+  assign busy = en | run | clk_sw | settled | (|en_sample);
+  assign frozen = en & settled & (&en_sample);
+
   sky130_fd_sc_hd__dlclkp_1 root_gate (
-    .CLK(clk), .GATE(en | ~window_done), .GCLK(gclk_root)
+    .CLK(clk), .GATE(busy), .GCLK(gclk_root)
   );
 
   sky130_fd_sc_hd__dlclkp_1 state_gate (
-    .CLK(gclk_root), .GATE(~(en & settled)), .GCLK(gclk_state)
+    .CLK(gclk_root), .GATE(~frozen), .GCLK(gclk_state)
   );
 
   // floor and status
-  // settled is cleared while en is low and window_done while en is high, so
-  // the nor of the two raises pre_en on either edge of en without a clock
-  assign pre_en = ~(settled | window_done);
+  assign pre_en = ~(settled & en);
   assign pgood = settled;
 
-  // en synchroniser
-  // en_sync is held low until the last high half of clk_sw has run out, so an
-  // en that returns meanwhile still takes run low and restarts the wake-up
+  // en synchroniser and glitch filter
+  // en must be seen at two samples in a row to start or to stop, so a pulse
+  // shorter than one clk period is ignored either way
   always_ff @(posedge gclk_state or negedge rst_n)
-    if (!rst_n) begin
-      en_meta <= 1'b0;
-      en_sync <= 1'b0;
-    end else begin
-      en_meta <= en;
-      en_sync <= en_meta & (en_sync | ~(run & clk_sw));
-    end
+    if (!rst_n) en_sample <= '0;
+    else en_sample <= {en_sample[1:0], en};
 
-  // run and shared counter
-  assign run_next = en_sync | (run & clk_sw);
+  assign en_start = en_sample[1] & en_sample[2];
+  assign en_stay = en_sample[1] | en_sample[2];
+
+  // run and step counter
+  always_ff @(posedge gclk_state or negedge rst_n)
+    if (!rst_n) run <= 1'b0;
+    else run <= run ? (en_stay | clk_sw) : en_start;
+
+  // count needs no reset because it is cleared while run is low. It stays at
+  // LAST_CYCLE, so an en glitch that reopens the state clock finds the rate
+  // still at 50 MHz.
+  always_ff @(posedge gclk_state)
+    if (!run) count <= '0;
+    else if (count != WIDTH'(LAST_CYCLE)) count <= count + 1'b1;
 
   always_ff @(posedge gclk_state or negedge rst_n)
-    if (!rst_n) begin
-      run <= 1'b0;
-      count <= '0;
-    end else begin
-      run <= run_next;
-      count <= (run_next != run) ? '0 : count + 1'b1;
-    end
-
-  // settle and window flags
-  wire settled_clear_n = rst_n & en;
-  wire window_clear_n = rst_n & ~en;
-
-  always_ff @(posedge gclk_state or negedge settled_clear_n)
-    if (!settled_clear_n) settled <= 1'b0;
-    else if (run && en_sync && count == WIDTH'(LAST_CYCLE)) settled <= 1'b1;
-
-  always_ff @(posedge gclk_state or negedge window_clear_n)
-    if (!window_clear_n) window_done <= 1'b0;
-    else if (!run && count == WIDTH'(WINDOW_CYCLES - 1)) window_done <= 1'b1;
+    if (!rst_n) settled <= 1'b0;
+    else settled <= run & en_stay & (count >= WIDTH'(LAST_CYCLE - 1));
 
   // switching clock
   assign phase = (count < WIDTH'(STEP_CYCLES)) ? count[3]
@@ -83,9 +74,14 @@ module lifcap_sequencer #(
                : (count < WIDTH'(3 * STEP_CYCLES)) ? count[1]
                : clk_sw;
 
-  always_ff @(posedge gclk_root or negedge rst_n)
-    if (!rst_n) clk_sw <= 1'b0;
-    else clk_sw <= ((run & en_sync) | clk_sw) & ~phase;
+  // reset clears clk_sw only while the gated clock is low, so a high half cut
+  // by rst_n still lasts at least the high time of clk and never becomes a
+  // runt that the lower switches follow without the upper ones
+  assign clk_sw_clear_n = rst_n | gclk_root;
+
+  always_ff @(posedge gclk_root or negedge clk_sw_clear_n)
+    if (!clk_sw_clear_n) clk_sw <= 1'b0;
+    else clk_sw <= rst_n & run & (en_stay | clk_sw) & ~phase;
 
 endmodule
 

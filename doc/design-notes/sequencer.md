@@ -1,16 +1,218 @@
 # Sequencer
 
-## Standard-cell stack nodes beyond the rails
+The sequencer is a small clock-gated state machine in the lower domain, powered
+from vd. It holds clk_sw low in reset and power-down, raises run and starts
+clk_sw when en has been seen high, steps fsw through 6.25, 12.5, 25 and 50 MHz
+on whole periods, raises pgood after the settling count and then clocks only
+the flip-flop that divides clk into clk_sw.
 
-The first load and clockstop runs reported 2.6 V (load, tt) and 4.4 V (clockstop,
-ff_hot, 3.6 V) between the gate and source of a pfet inside a sequencer cell
-(o32ai_1 and nor2b_1). The node was the middle of a pfet stack. The kit's cell
-netlists give no junction areas, so such a node has only gate overlap
-capacitance: with its stack off, every gate edge moves it, and nothing holds it
-between the rails. The cells are now simulated from the kit's own layouts,
-extracted with their diffusion and wiring capacitance (`parasitics = "c"`). The
-build writes that list of cells from the synthesised netlist
-(synth/cell_list.tcl), so it always names exactly the cells in use.
+## State
+
+| Register | Flip-flops | Clock | Reset | Function |
+| --- | --- | --- | --- | --- |
+| en_sample | 3 | gclk_state | rst_n | en synchroniser and glitch filter |
+| run | 1 | gclk_state | rst_n | converter running, held until clk_sw has ended its high half |
+| count | 6 | gclk_state | none, cleared while run is low | step and settle count, stops at 63 |
+| settled | 1 | gclk_state | rst_n | power good |
+| clk_sw | 1 | gclk_root | rst_n, only while gclk_root is low | switching clock |
+
+count needs no reset because every path that uses it is gated by run, and run
+clears it at the first clock edge. The rate follows count[5:4]: count[3], [2]
+and [1] set the 6.25, 12.5 and 25 MHz halves, and from count 48 on clk_sw
+toggles every clk period.
+
+Two latch-based gates (dlclkp_1) derive the clocks. The root gate is open while
+en is high or while any of en_sample, run, settled or clk_sw is still set, so
+the state returns to zero before the clock stops in power-down. The state gate
+closes once en, settled and all three samples are high, which leaves only the
+clk_sw flip-flop clocked after power good. A falling en reopens it without a
+clock.
+
+## Outputs
+
+| Output | Equation | Reset and power-down |
+| --- | --- | --- |
+| clk_sw | flip-flop | low |
+| run | flip-flop | low |
+| pgood | settled | low |
+| pre_en | not (settled and en) | high |
+
+pre_en is high in reset, in power-down and through the wake-up, so the floor
+is already strong when en rises and becomes strong at once when en or rst_n
+falls. The sequencer no longer releases the floor after en falls. The keeper's
+timer does that (strong = (pre_en or (run and stopped)) and not (expired and
+rst_n)), about 4.3 us after en falls, which is the load-disconnect window.
+
+## Timing
+
+| Event | Clock edges after the input |
+| --- | --- |
+| run rises after en rises | 4 |
+| first clk_sw rise | 5 |
+| pgood rises | 67 |
+| pre_en falls | with pgood |
+| pgood falls after en falls | 4 |
+| clk_sw stops after en falls | 4, or at the end of the high half in progress |
+| run falls | one edge after clk_sw has stopped low |
+
+The edges are rising edges of clk, counted from the first one after the input
+changes. pgood rises at the same edge as with the earlier 14-flip-flop design,
+so the ramp deck's window (0.6 to 0.8 us after en) still holds.
+
+## Sequences no whole-circuit bench runs
+
+### rst_n falling in a high half of clk_sw
+
+The clk_sw flip-flop used to be reset straight from rst_n, so a reset inside a
+high half cut it to any width. A runt that short reaches the lower switches
+through noc_gen but can be lost in the capacitively coupled level shifter of the
+upper path. The flip-flop's reset is now rst_n or gclk_root, so it acts only
+while the gated clock is low. A high half therefore ends at the next falling
+edge of clk at the earliest and lasts at least the 5 ns high time of clk.
+While rst_n stays low the reset is applied every low phase, and clk_sw is held
+low whether clk runs or not. The data input is also gated by rst_n, so the
+flip-flop cannot capture a 1 in the instant when the reset is released by the
+rising edge.
+
+Note that a static timing flow sees the reset released by the clock's own
+rising edge (a removal check). The data input is low whenever that happens, so
+the check can be set as a false path.
+
+### en glitch while settled
+
+A short low pulse on en used to clear settled and reopen the counter, which
+then wrapped and put clk_sw back to 6.25 MHz under load. A user of a power
+block expects a glitch shorter than the synchroniser to be ignored, so en now
+has to be seen at two clock edges in a row to change anything:
+
+| Signal | Equation |
+| --- | --- |
+| en_start | en_sample[1] and en_sample[2] |
+| en_stay | en_sample[1] or en_sample[2] |
+| run, next | en_stay or clk_sw if run is high, en_start if run is low |
+
+A pulse shorter than one clk period (10 ns) is ignored in either direction, a
+low level of 20 ns or more always shuts down, and anything between may do
+either. count stays at 63 once reached, so a glitch that reopens the state
+clock leaves the rate at 50 MHz. pre_en still follows the raw en low at once,
+which strengthens the floor for the length of the glitch and does no harm.
+
+### Power-up without rst_n
+
+rst_n must be low while vin ramps. The keeper needs it as well, because its
+timer ends the strong floor only when rst_n is high. If rst_n is high at
+power-up anyway, the sequencer reaches a safe state within a few clock edges
+from any state of its flip-flops and gate latches:
+
+- pre_en is high whenever en is low, independent of any flip-flop.
+- settled is decoded again from run, en_stay and count at every edge, so a
+  false power good lasts one clock edge at most.
+- clk_sw needs run to stay high, and the root gate stays open while clk_sw,
+  run, settled or any sample is set, so the clock runs until all are low.
+- With en high, a random count only shortens the wake-up, and power good
+  still waits for count 62.
+
+## Checks
+
+tb/sequencer/lifcap_sequencer_tb.sv is a self-checking Icarus bench
+(`make sequencer-bench`). Its monitors fail on an unknown output, on any half of
+clk_sw shorter than 5 ns, on pre_en low while en or rst_n is low, and on pgood
+without run. It runs reset with en low and high, wake-up and shut-down at ten
+phases of clk (checking every clk_sw period of the steps and the pgood edge),
+en low pulses of 1 to 9 ns at ten phases while settled, en high pulses in
+power-down, en falling inside each rate's high half, rst_n falling inside high
+halves at 6.25, 25 and 50 MHz, and 200 power-ups from random flip-flop and latch
+states with rst_n high.
+
+| Run | Checks | Failures |
+| --- | --- | --- |
+| RTL | 4563 | 0 |
+| synthesised netlist, kit Verilog models with 0.05 ns unit delay, random power-ups left out | 1863 | 0 |
+| previous RTL (14 flip-flops, window counter) | 3704 | 605 |
+
+The previous RTL fails on 20 clk_sw halves shorter than 5 ns at reset, on
+power good lost and the rate changed by en glitches, and on the clock running
+in power-down, which its 2 us window did by design.
+
+## Size and simulation time
+
+| | Before | After |
+| --- | --- | --- |
+| Flip-flops | 14 dfrtp_1 | 6 dfrtp_1, 6 dfxtp_1 |
+| Cells | 61 | 48 |
+| Transistors (kit cell netlists, weighted by instances) | 723 | 588 |
+| load deck at tt, wall time of `signoff sim` | 349 s | 265 s |
+
+Both load runs used the deck with the operating-point start (tb/load.sp of this
+branch). The 200-cycle window counter is gone, and in power-down the root
+clock stops a few edges after shut-down instead of 2 us later.
+
+## Stack nodes beyond the rails
+
+The first load and clockstop runs reported 2.6 V (load, tt) and 4.4 V
+(clockstop, ff_hot, 3.6 V) inside sequencer cells, at the middle of a pfet
+stack. The kit's cell netlists give no junction areas, so the cells are
+simulated from the kit's own layouts, extracted with their diffusion and wiring
+capacitance (`parasitics = "c"`). The build writes that list of cells from the
+synthesised netlist (synth/cell_list.tcl).
+
+With the extracted cells the load deck still gave 2.33 V at tt (an o32ai_1,
+between its B1 and B2 pfets) and 3.04 V at ff_cold (a nor2_1). Three effects
+add up there.
+
+1. Charge coupling into a floating stack node. A node between two series
+   devices has 0.06 to 0.14 um2 of diffusion, so its capacitance is comparable
+   to the gate overlap of its two neighbours. When both devices are off, a gate
+   edge moves the node by a large part of the edge. An nfet stack node is
+   caught near -0.5 V by its own junction and by the device turning back on
+   (-0.47 V in a dfrtp_1 at tt), and a pfet stack node about 0.4 V above vd.
+   Below ground a pfet stack node has no junction to stop it, and that is
+   where the largest figures appear.
+2. The trapezoidal rule. ngspice's default integration does not damp a node
+   this small. In the same sequencer-only deck at tt, the nfet stack node of a
+   nand2b_1 jumped to 2.59 V and stayed there for 9 ns with the default method,
+   and peaked at 1.23 V with method=gear.
+3. The operating point. The decks of this branch start from an operating point
+   that needed gmin stepping, which leaves stack nodes at arbitrary voltages.
+
+Logic cells with three or more pfets in series are now left out of synthesis
+(synth/lifcap_sequencer.tcl), which removes the deepest pfet stacks at a cost of
+17 transistors. A version restricted to NAND-type cells, with no pfet stack at
+all outside the flip-flops and clock gates, was tried as well. It cost 68 more
+transistors and gave 2.17 V against 2.21 V for unrestricted cells in the
+sequencer-alone deck at tt with method=gear, so it was dropped.
+
+Neither brings the sequencer under 1.95 V. Every cell type with a series stack
+exceeds it, the flip-flops and clock gates included, because vd leaves only
+0.3 V (tt) or 0.15 V (3.6 V corners) above the rail for the excursion of item 1.
+
+| Run | Integration | Worst device | Stress |
+| --- | --- | --- | --- |
+| load, tt, this branch's deck, previous RTL | trap | o32ai_1, pfet stack | 2.33 V |
+| load, tt, this branch's deck | trap | nand2_1, nfet stack | 2.73 V |
+| load, ff_cold, this branch's deck | trap | nor2_1, pfet stack | 3.52 V |
+| load, tt, deck started from a supply ramp | trap | nor2_1, pfet stack, at 1.27 us | 3.04 V |
+| load, tt, deck started from a supply ramp | gear | nand4_1, nfet stack, at 1.35 us | 2.19 V |
+| sequencer alone, tt | gear | nand4_1, nfet stack (flip-flops 2.02 V) | 2.10 V |
+| sequencer alone, ff_cold | gear | nand4_1, nfet stack (flip-flops 2.14 V, clock gates 2.13 V) | 2.26 V |
+
+The deck started from a supply ramp is the load deck of the supply-ramp scheme
+(all sources at 0 V at t = 0, no gmin stepping), run by hand on this branch's
+netlist. The sequencer-alone deck holds the synthesised netlist with the
+extracted cells, vd from a stiff source with a 1 us ramp, clk through 1 kohm,
+reset, wake-up, 1.25 us at 50 MHz and shut-down. It was run outside the
+project and is not kept. With method=gear the whole load deck took 9.9 minutes
+against 5.7 with the default.
+
+The limit can only be met inside the sequencer by a supply lower than vd
+(about 1.45 V at the 3.6 V corners, from the 0.5 V excursion) or by cells
+without floating stack nodes. Both
+are outside this block. The excursion of item 2 is removed by method=gear in
+the decks, at the cost above.
+
+A reset that falls while flip-flops hold a 1 gave a further 2.07 V at tt inside
+dfrtp_1 (the node between the feedback devices of the master latch, 1.2 ns
+after rst_n fell), in the sequencer-alone deck with method=gear.
 
 ## Counter wrong at a 1 ns step
 
