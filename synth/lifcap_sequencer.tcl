@@ -10,10 +10,10 @@ hierarchy -check -top lifcap_sequencer
 synth -top lifcap_sequencer -flatten
 
 # no cell with three or more pfets in series
-# The node between two series pfets has about 0.1 um2 of diffusion. While the
-# pfets on both sides are off, gate edges push it outside the rails, and a deep
-# stack leaves more such nodes floating for longer (2.3 V across an o32ai_1 in
-# the load deck at tt).
+# The node between two series pfets has about 0.1 um2 of diffusion, and while
+# the pfets on both sides are off, gate edges push it outside the rails. The
+# deep stacks hold the most such nodes (2.3 V across an o32ai_1 in the load deck
+# at tt).
 set deep_stacks {a2111o a2111oi a211o a211oi a221o a221oi a222oi a311o a311oi fa
     nor3 nor3b nor4 nor4b nor4bb o311a o311ai o31a o31ai o32a o32ai o41a o41ai
     or3 or3b or4 or4b or4bb}

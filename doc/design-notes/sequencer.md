@@ -37,9 +37,9 @@ clock.
 | pgood | settled | low |
 | pre_en | not (settled and en) | high |
 
-pre_en is high in reset, in power-down and through the wake-up, so the floor
-is already strong when en rises and becomes strong at once when en or rst_n
-falls. The sequencer no longer releases the floor after en falls. The keeper's
+pre_en is high in reset, in power-down and through the wake-up. It is
+therefore already high when en rises (the keeper clears its timer within 10 ns
+of en), and the floor becomes strong at once when en or rst_n falls. The sequencer no longer releases the floor after en falls. The keeper's
 timer does that (strong = (pre_en or (run and stopped)) and not (expired and
 rst_n)), about 4.3 us after en falls, which is the load-disconnect window.
 
@@ -57,7 +57,11 @@ rst_n)), about 4.3 us after en falls, which is the load-disconnect window.
 
 The edges are rising edges of clk, counted from the first one after the input
 changes. pgood rises at the same edge as with the earlier 14-flip-flop design,
-so the ramp deck's window (0.6 to 0.8 us after en) still holds.
+so the ramp deck's window (0.6 to 0.8 us after en) still holds. In power-down
+the root gate is closed, so when en rises less than about 0.3 ns before an edge
+of clk, the gate opens one edge later. The load deck at tt, where en rises
+0.1 ns before an edge, gave power good at 0.731 us against 0.721 us before (en at
+0.060 us).
 
 ## Sequences no whole-circuit bench runs
 
@@ -67,8 +71,9 @@ The clk_sw flip-flop used to be reset straight from rst_n, so a reset inside a
 high half cut it to any width. A runt that short reaches the lower switches
 through noc_gen but can be lost in the capacitively coupled level shifter of the
 upper path. The flip-flop's reset is now rst_n or gclk_root, so it acts only
-while the gated clock is low. A high half therefore ends at the next falling
-edge of clk at the earliest and lasts at least the 5 ns high time of clk.
+while the gated clock is low. A high half cut by reset therefore ends no
+earlier than the falling edge of clk that follows its start, and lasts at least
+the 5 ns high time of clk.
 While rst_n stays low the reset is applied every low phase, and clk_sw is held
 low whether clk runs or not. The data input is also gated by rst_n, so the
 flip-flop cannot capture a 1 in the instant when the reset is released by the
@@ -80,8 +85,9 @@ the check can be set as a false path.
 
 ### en glitch while settled
 
-A short low pulse on en used to clear settled and reopen the counter, which
-then wrapped and put clk_sw back to 6.25 MHz under load. A user of a power
+A short low pulse on en used to clear settled at once, and when the
+synchroniser caught it, to restart the count, so fsw stepped back to 6.25 MHz
+under load. A user of a power
 block expects a glitch shorter than the synchroniser to be ignored, so en now
 has to be seen at two clock edges in a row to change anything:
 
@@ -99,8 +105,9 @@ which strengthens the floor for the length of the glitch and does no harm.
 
 ### Power-up without rst_n
 
-rst_n must be low while vin ramps. The keeper needs it as well, because its
-timer ends the strong floor only when rst_n is high. If rst_n is high at
+rst_n must be low while vin ramps. The keeper needs this as well, because its
+timer ends the strong floor whenever rst_n is high, which would happen 4.3 us
+into a 10 us ramp. If rst_n is high at
 power-up anyway, the sequencer reaches a safe state within a few clock edges
 from any state of its flip-flops and gate latches:
 
@@ -134,6 +141,18 @@ The previous RTL fails on 20 clk_sw halves shorter than 5 ns at reset, on
 power good lost and the rate changed by en glitches, and on the clock running
 in power-down, which its 2 us window did by design.
 
+The same sequences were run once at transistor level, in the sequencer-alone
+deck described under the stack nodes below, at tt with method=gear:
+
+| Event | Result |
+| --- | --- |
+| wake-up, en at 1.150 us | periods 160.1, 79.9, 80.1, 40.0 (four), then 20.0 ns, pgood at 1.821 us |
+| en low for 3 ns at 2.200 us | pgood and clk_sw unchanged, pre_en high from 2.2005 to 2.2034 us |
+| en falls at 2.500 us | last clk_sw fall at 2.5313 us, pgood low at 2.5413 us, run low at 2.5415 us |
+| en high for 3 ns at 2.600 us, powered down | run and clk_sw stay low |
+| rst_n falls at 3.1374 us, clk_sw high since 3.1117 us | clk_sw falls at 3.1384 us |
+| whole run | shortest high half 9.53 ns, shortest low half 10.22 ns |
+
 ## Size and simulation time
 
 | | Before | After |
@@ -147,6 +166,32 @@ Both load runs used the deck with the operating-point start (tb/load.sp of this
 branch). The 200-cycle window counter is gone, and in power-down the root
 clock stops a few edges after shut-down instead of 2 us later.
 
+## Power-down deck expects pre_en low
+
+The powerdown deck takes pre_en low as the sign that the floor is weak, and it
+stops with "pre_en still high" before it measures the current. With the window
+counter gone, pre_en stays high in power-down by design, and the floor is ended
+by the keeper's timer instead, so the deck needs to check the keeper's strong
+net and to average after the timer has run out. A copy of the supply-ramp
+version of the deck was run by hand at ff_hot with that check and with the
+window moved to 6.5 to 8 us:
+
+| Figure | Result |
+| --- | --- |
+| strong falls (keeper timer, en low from t = 0) | 4.60 us |
+| pre_en in the window | 1.75 V, high |
+| input current, 6.5 to 8 us | 7.12 uA |
+| vout drift, vd drift over the window | -0.03 mV, -3.2 mV |
+
+The pdstop deck as it stands gave 5.99 uA at ff_hot (at most 20 uA), with
+power good at 0.721 us and vout at least 1.689 V after en fell.
+
+The sequencer's own current, from the stiff vd source of the sequencer-alone
+deck at ff_hot with en low and clk running (average over 4 to 5.5 us), is
+1.50 uA (at most 3 uA), the same as the previous RTL once its window had run
+out. The root gate is closed by then, and only the clock pin of the root gate
+toggles.
+
 ## Stack nodes beyond the rails
 
 The first load and clockstop runs reported 2.6 V (load, tt) and 4.4 V
@@ -157,57 +202,83 @@ capacitance (`parasitics = "c"`). The build writes that list of cells from the
 synthesised netlist (synth/cell_list.tcl).
 
 With the extracted cells the load deck still gave 2.33 V at tt (an o32ai_1,
-between its B1 and B2 pfets) and 3.04 V at ff_cold (a nor2_1). Three effects
-add up there.
+between its B1 and B2 pfets), and an earlier run gave 3.04 V at ff_cold (a
+nor2_1). Three effects add up there.
 
 1. Charge coupling into a floating stack node. A node between two series
    devices has 0.06 to 0.14 um2 of diffusion, so its capacitance is comparable
    to the gate overlap of its two neighbours. When both devices are off, a gate
    edge moves the node by a large part of the edge. An nfet stack node is
    caught near -0.5 V by its own junction and by the device turning back on
-   (-0.47 V in a dfrtp_1 at tt), and a pfet stack node about 0.4 V above vd.
+   (-0.47 V in a dfrtp_1 at tt after a reset), and a pfet stack node about
+   0.4 V above vd.
    Below ground a pfet stack node has no junction to stop it, and that is
    where the largest figures appear.
 2. The trapezoidal rule. ngspice's default integration does not damp a node
    this small. In the same sequencer-only deck at tt, the nfet stack node of a
    nand2b_1 jumped to 2.59 V and stayed there for 9 ns with the default method,
    and peaked at 1.23 V with method=gear.
-3. The operating point. The decks of this branch start from an operating point
-   that needed gmin stepping, which leaves stack nodes at arbitrary voltages.
+3. The operating point. The decks that start from an operating point needed
+   gmin stepping, which leaves stack nodes at arbitrary voltages.
 
 Logic cells with three or more pfets in series are now left out of synthesis
 (synth/lifcap_sequencer.tcl), which removes the deepest pfet stacks at a cost of
 17 transistors. A version restricted to NAND-type cells, with no pfet stack at
 all outside the flip-flops and clock gates, was tried as well. It cost 68 more
-transistors and gave 2.17 V against 2.21 V for unrestricted cells in the
-sequencer-alone deck at tt with method=gear, so it was dropped.
+transistors and gave 2.17 V against 2.21 V for unrestricted cells in a longer
+sequencer-alone run at tt with en glitches and resets (method=gear), so it was
+dropped.
 
 Neither brings the sequencer under 1.95 V. Every cell type with a series stack
 exceeds it, the flip-flops and clock gates included, because vd leaves only
 0.3 V (tt) or 0.15 V (3.6 V corners) above the rail for the excursion of item 1.
 
-| Run | Integration | Worst device | Stress |
-| --- | --- | --- | --- |
-| load, tt, this branch's deck, previous RTL | trap | o32ai_1, pfet stack | 2.33 V |
-| load, tt, this branch's deck | trap | nand2_1, nfet stack | 2.73 V |
-| load, ff_cold, this branch's deck | trap | nor2_1, pfet stack | 3.52 V |
-| load, tt, deck started from a supply ramp | trap | nor2_1, pfet stack, at 1.27 us | 3.04 V |
-| load, tt, deck started from a supply ramp | gear | nand4_1, nfet stack, at 1.35 us | 2.19 V |
-| sequencer alone, tt | gear | nand4_1, nfet stack (flip-flops 2.02 V) | 2.10 V |
-| sequencer alone, ff_cold | gear | nand4_1, nfet stack (flip-flops 2.14 V, clock gates 2.13 V) | 2.26 V |
+The load deck at every corner, started from an operating point (tb/load.sp as
+it stands), and by hand started from a supply ramp:
 
-The deck started from a supply ramp is the load deck of the supply-ramp scheme
-(all sources at 0 V at t = 0, no gmin stepping), run by hand on this branch's
-netlist. The sequencer-alone deck holds the synthesised netlist with the
+| Deck | Corner | Integration | Stress | Worst device |
+| --- | --- | --- | --- | --- |
+| operating point, previous RTL | tt | trap | 2.33 V | o32ai_1, pfet stack |
+| operating point | tt | trap | 2.73 V | nand2_1, nfet stack |
+| operating point | ss_hot | trap | 2.10 V | nand2_1, nfet stack to body |
+| operating point | ss_cold | trap | none | the operating point failed, no result in 20 minutes |
+| operating point | ff_hot | trap | none | false operating point (27 kV on the keeper's ls_c_strong), power good never rose |
+| operating point | ff_cold | trap | 3.52 V | nor2_1, pfet stack |
+| supply ramp | tt | trap | 3.04 V | nor2_1, pfet stack, at 1.27 us |
+| supply ramp | tt | gear | 2.19 V | nand4_1, nfet stack, at 1.35 us |
+
+The operating-point runs at tt, ss_hot and ff_cold reached their operating
+point only through gmin stepping, so their figures are not a fair
+measure of the stack nodes. The nor2_1 that is worst in three trapezoidal
+runs forms the next state of clk_sw, and its rate-select input toggles at
+50 MHz. In the sequencer-alone runs with method=gear it stays below 1.95 V.
+
+The sequencer alone, with method=gear:
+
+| Corner | Stress | Worst device | Flip-flops | Clock gates |
+| --- | --- | --- | --- | --- |
+| tt | 2.10 V | nand4_1, nfet stack | 2.02 V | 1.99 V |
+| ff_cold | 2.26 V | nand4_1, nfet stack | 2.14 V | 2.13 V |
+
+The supply-ramp deck is the load deck converted to that start (all sources at
+0 V at t = 0, no gmin stepping), run by hand on the new netlist. The sequencer-alone deck holds the synthesised netlist with the
 extracted cells, vd from a stiff source with a 1 us ramp, clk through 1 kohm,
 reset, wake-up, 1.25 us at 50 MHz and shut-down. It was run outside the
 project and is not kept. With method=gear the whole load deck took 9.9 minutes
 against 5.7 with the default.
 
+The clockstop deck, started from a supply ramp and run by hand at ff_hot, gave
+4.52 V with the default method (the same nor2_1, at 1.61 us) and 2.28 V with
+method=gear (the nand4_1 again, at 1.35 us), with vout at least 1.709 V and
+0.061 V of headroom in both. Its worst device is reached during the wake-up,
+well before the clock stops at 2.0 us, so the clock stop itself is not the
+cause. The clockstop deck as it stands (operating-point start, gmin stepping)
+gave 4.02 V at ff_hot on the new netlist, at the same nor2_1, with vout at
+least 1.690 V and 0.042 V of headroom.
+
 The limit can only be met inside the sequencer by a supply lower than vd
 (about 1.45 V at the 3.6 V corners, from the 0.5 V excursion) or by cells
-without floating stack nodes. Both
-are outside this block. The excursion of item 2 is removed by method=gear in
+without floating stack nodes. Both are outside this block. The excursion of item 2 is removed by method=gear in
 the decks, at the cost above.
 
 A reset that falls while flip-flops hold a 1 gave a further 2.07 V at tt inside
