@@ -162,13 +162,15 @@ deck described under the stack nodes below, at tt with method=gear:
 | Transistors (kit cell netlists, weighted by instances) | 723 | 588 |
 | load deck at tt, wall time of `signoff sim` | 349 s | 265 s |
 
-Both load runs used the deck with the operating-point start (tb/load.sp of this
-branch). The 200-cycle window counter is gone, and in power-down the root
+Both load runs used the deck with the operating-point start. The load deck
+started from the unpowered circuit (uic) took 396 s at tt with the new
+netlist, and gave ratio 0.475, efficiency 76.3 % and ripple 15.0 mV. The 200-cycle window counter is gone, and in power-down the root
 clock stops a few edges after shut-down instead of 2 us later.
 
 ## Power-down deck expects pre_en low
 
-The powerdown deck takes pre_en low as the sign that the floor is weak, and it
+The powerdown deck (in both its operating-point and its uic form) takes pre_en
+low as the sign that the floor is weak, and it
 stops with "pre_en still high" before it measures the current. With the window
 counter gone, pre_en stays high in power-down by design, and the floor is ended
 by the keeper's timer instead, so the deck needs to check the keeper's strong
@@ -245,6 +247,7 @@ it stands), and by hand started from a supply ramp:
 | operating point | ff_hot | trap | none | false operating point (27 kV on the keeper's ls_c_strong), power good never rose |
 | operating point | ff_cold | trap | 3.52 V | nor2_1, pfet stack |
 | supply ramp | tt | trap | 3.04 V | nor2_1, pfet stack, at 1.27 us |
+| unpowered start (uic) | tt | trap | 3.04 V | nor2_1, pfet stack, at 1.27 us |
 | supply ramp | tt | gear | 2.19 V | nand4_1, nfet stack, at 1.35 us |
 
 The operating-point runs at tt, ss_hot and ff_cold reached their operating
@@ -272,9 +275,16 @@ The clockstop deck, started from a supply ramp and run by hand at ff_hot, gave
 method=gear (the nand4_1 again, at 1.35 us), with vout at least 1.709 V and
 0.061 V of headroom in both. Its worst device is reached during the wake-up,
 well before the clock stops at 2.0 us, so the clock stop itself is not the
-cause. The clockstop deck as it stands (operating-point start, gmin stepping)
-gave 4.02 V at ff_hot on the new netlist, at the same nor2_1, with vout at
-least 1.690 V and 0.042 V of headroom.
+cause. The clockstop deck with the operating-point start (gmin stepping) gave
+4.02 V at ff_hot on the new netlist, at the same nor2_1, with vout at least
+1.690 V and 0.042 V of headroom.
+
+The clockstop deck started from the unpowered circuit (uic) adds an en glitch
+of 4 ns at 3.2 us and rst_n falling 3 ns into a high half of clk_sw at
+3.4031 us. At ff_hot it ran to the end with the new netlist: clk_sw was high
+(1.853 V) when rst_n fell, power good rose at 1.821 us, vout stayed above
+1.709 V (0.061 V of headroom), and the worst device was again the nor2_1 at
+1.61 us with 4.52 V, before either event.
 
 The limit can only be met inside the sequencer by a supply lower than vd
 (about 1.45 V at the 3.6 V corners, from the 0.5 V excursion) or by cells
