@@ -163,15 +163,16 @@ deck described under the stack nodes below, at tt with method=gear:
 | load deck at tt, wall time of `signoff sim` | 349 s | 265 s |
 
 Both load runs used the deck with the operating-point start. The load deck
-started from the unpowered circuit (uic) took 396 s at tt with the new
-netlist, and gave ratio 0.475, efficiency 76.3 % and ripple 15.0 mV. The 200-cycle window counter is gone, and in power-down the root
-clock stops a few edges after shut-down instead of 2 us later.
+started from the unpowered circuit (uic) took 396 s at tt with the new netlist,
+and gave ratio 0.475, efficiency 76.3 % and ripple 15.0 mV. The 200-cycle
+window counter is gone, and in power-down the root clock stops a few edges
+after shut-down instead of 2 us later.
 
 ## Power-down deck expects pre_en low
 
 The powerdown deck (in both its operating-point and its uic form) takes pre_en
-low as the sign that the floor is weak, and it
-stops with "pre_en still high" before it measures the current. With the window
+low as the sign that the floor is weak, and it stops with "pre_en still high"
+before it measures the current. With the window
 counter gone, pre_en stays high in power-down by design, and the floor is ended
 by the keeper's timer instead, so the deck needs to check the keeper's strong
 net and to average after the timer has run out. A copy of the supply-ramp
@@ -185,7 +186,7 @@ window moved to 6.5 to 8 us:
 | input current, 6.5 to 8 us | 7.12 uA |
 | vout drift, vd drift over the window | -0.03 mV, -3.2 mV |
 
-The pdstop deck as it stands gave 5.99 uA at ff_hot (at most 20 uA), with
+The pdstop deck with the operating-point start gave 5.99 uA at ff_hot (at most 20 uA), with
 power good at 0.721 us and vout at least 1.689 V after en fell.
 
 The sequencer's own current, from the stiff vd source of the sequencer-alone
