@@ -1,31 +1,76 @@
-* gate driver: level shifter, both non-overlap generators, lower-path delay, dummy load
+* gate driver: level shifter, both non-overlap generators, lower-path replica, dummy load
 .subckt gate_driver clk_sw recycle pa_hi pb_hi na_hi nb_hi pa_lo pb_lo na_lo nb_lo scr vin vd gnd
 
 * upper path
 xls clk_sw clk_hi clk_hib vin vd gnd level_shifter
-* long taps: 1.8 ns upper deadtime
-xnoc_hi clk_hi pa_hi pb_hi na_hi nb_hi scr_hi tlb_hi tla_hi tsa_hi tla_hi tsb_hi tlb_hi vin vd vin vd noc_gen
+* upper deadtime: the 10-stage tap, two more chain stages and two short ones
+xnoc_hi clk_hi pa_hi pb_hi na_hi nb_hi scr_hi fa_hi fb_hi tsa_hi tla_hi tsb_hi tlb_hi vin vd vin vd noc_gen
+xua1n ua1 tlb_hi vd vd sky130_fd_pr__nfet_01v8 L=0.45 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xua1p ua1 tlb_hi vin vin sky130_fd_pr__pfet_01v8 L=0.45 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xua2n ua2 ua1 vd vd sky130_fd_pr__nfet_01v8 L=0.45 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xua2p ua2 ua1 vin vin sky130_fd_pr__pfet_01v8 L=0.45 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xua3n ua3 ua2 vd vd sky130_fd_pr__nfet_01v8 L=0.2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xua3p ua3 ua2 vin vin sky130_fd_pr__pfet_01v8 L=0.2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xua4n fa_hi ua3 vd vd sky130_fd_pr__nfet_01v8 L=0.2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xua4p fa_hi ua3 vin vin sky130_fd_pr__pfet_01v8 L=0.2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xub1n ub1 tla_hi vd vd sky130_fd_pr__nfet_01v8 L=0.45 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xub1p ub1 tla_hi vin vin sky130_fd_pr__pfet_01v8 L=0.45 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xub2n ub2 ub1 vd vd sky130_fd_pr__nfet_01v8 L=0.45 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xub2p ub2 ub1 vin vin sky130_fd_pr__pfet_01v8 L=0.45 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xub3n ub3 ub2 vd vd sky130_fd_pr__nfet_01v8 L=0.2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xub3p ub3 ub2 vin vin sky130_fd_pr__pfet_01v8 L=0.2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xub4n fb_hi ub3 vd vd sky130_fd_pr__nfet_01v8 L=0.2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xub4p fb_hi ub3 vin vin sky130_fd_pr__pfet_01v8 L=0.2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* lower path replica
+* the level shifter's own devices, built in the lower domain, give the lower
+* path the same delay and the same rise and fall mismatch at every corner, so
+* the nesting depends only on the stage counts
+xrl1n inb_r clk_sw gnd gnd sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrl1p inb_r clk_sw vd vd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrl3n inbuf_r inb_r gnd gnd sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrl3p inbuf_r inb_r vd vd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrc1 x_r inbuf_r sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+xrc2 xb_r inb_r sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+Cw_x_r x_r gnd 5f
+Cw_xb_r xb_r gnd 5f
+xru1 x_r xb_r gnd gnd sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xru3 xb_r x_r gnd gnd sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xru2 x_r xb_r vd vd sky130_fd_pr__pfet_01v8 L=20 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xru4 xb_r x_r vd vd sky130_fd_pr__pfet_01v8 L=20 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* each latch node follows its own driver through 0.33 Mohm, so the replica
+* agrees with clk_sw from power-up on and carries no static current
+xrr1 x_r inbuf_r gnd sky130_fd_pr__res_xhigh_po W=0.35 L=58 mult=1 m=1
+xrr2 xb_r inb_r gnd sky130_fd_pr__res_xhigh_po W=0.35 L=58 mult=1 m=1
+xro1n outb_r x_r gnd gnd sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xro1p outb_r x_r vd vd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* matches the dummy-load buffer on the level shifter's outb
+xrdbn dmyb_r outb_r gnd gnd sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdbp dmyb_r outb_r vd vd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xro3n clk_r outb_r gnd gnd sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xro3p clk_r outb_r vd vd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * lower path delay
-* four L=0.45 inverters match the level shifter and add the 0.3 ns that
-* places the lower deadtime inside the upper one
-xm1n m1 clk_sw gnd gnd sky130_fd_pr__nfet_01v8 L=0.45 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm1p m1 clk_sw vd vd sky130_fd_pr__pfet_01v8 L=0.45 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm2n m2 m1 gnd gnd sky130_fd_pr__nfet_01v8 L=0.45 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm2p m2 m1 vd vd sky130_fd_pr__pfet_01v8 L=0.45 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm3n m3 m2 gnd gnd sky130_fd_pr__nfet_01v8 L=0.45 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm3p m3 m2 vd vd sky130_fd_pr__pfet_01v8 L=0.45 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4n clk_lo m3 gnd gnd sky130_fd_pr__nfet_01v8 L=0.45 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm4p clk_lo m3 vd vd sky130_fd_pr__pfet_01v8 L=0.45 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* four stages of the noc_gen chain put every lower edge after the upper one
+xld1n ld1 clk_r gnd gnd sky130_fd_pr__nfet_01v8 L=0.45 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xld1p ld1 clk_r vd vd sky130_fd_pr__pfet_01v8 L=0.45 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xld2n ld2 ld1 gnd gnd sky130_fd_pr__nfet_01v8 L=0.45 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xld2p ld2 ld1 vd vd sky130_fd_pr__pfet_01v8 L=0.45 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xld3n ld3 ld2 gnd gnd sky130_fd_pr__nfet_01v8 L=0.45 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xld3p ld3 ld2 vd vd sky130_fd_pr__pfet_01v8 L=0.45 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xld4n clk_lo ld3 gnd gnd sky130_fd_pr__nfet_01v8 L=0.45 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xld4p clk_lo ld3 vd vd sky130_fd_pr__pfet_01v8 L=0.45 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* lower path, short taps: 1.2 ns deadtime and the scr window
+* lower deadtime and scr window: the 8-stage taps
 xnoc_lo clk_lo pa_lo pb_lo na_lo nb_lo scr tsb_lo tsa_lo tsa_lo tla_lo tsb_lo tlb_lo vd gnd vd gnd noc_gen
 
 * dummy load
 * an upper-domain inverter switching a MIM at clk_sw rate returns to vd the
-* charge that the lower-only loads (sequencer divider, scr driver, delay line,
-* level shifter drivers) take from it
-xdm1 dmy clk_hib vd vd sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdm2 dmy clk_hib vin vin sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdmc dmy vd sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
+* charge that the lower-only loads (sequencer divider, scr driver, replica,
+* delay line, level shifter drivers) take from it
+xdb1n dmyb clk_hib vd vd sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdb1p dmyb clk_hib vin vin sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdm1 dmy dmyb vd vd sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xdm2 dmy dmyb vin vin sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=4 ad=2.61 as=3.48 pd=19.74 ps=26.32
+xdmc dmy vd sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 .ends

@@ -1,44 +1,51 @@
-lifcap nesting: deadtimes at the switch gates, gate driver, core and keeper with clk_sw from the bench
+lifcap nesting: deadtimes at the switch gates, gate driver, core and keeper with clk_sw from a standard cell
 .include $ROOT/spice/gate_driver.spice
 .include $ROOT/spice/lifcap_core.spice
-.options num_threads=1
+.options num_threads=1 klu gminsteps=0
 
 .param vlogic={vdd/2}
 .param vexp={vdd/2-0.07}
 .param rl={vexp/4m}
 
-vsup vsup 0 {vdd}
+* supply ramp, then the steady-state levels that the sequencer would give
+vsup vsup 0 pwl(0 0 1u {vdd})
 rsup vsup vin 0.5
-vclk clk_src 0 pulse(0 {vlogic} 0.2n 100p 100p 9.9n 20n)
-rclk clk_src clk_sw 1k
-vrun run_src 0 {vlogic}
+vrst rst_src 0 pwl(0 0 1.05u 0 1.0501u {vlogic})
+rrst rst_src rst_n 1k
+ven en_src 0 pwl(0 0 1.1u 0 1.1001u {vlogic})
+ren en_src en 1k
+vrun run_src 0 pwl(0 0 1.1u 0 1.1001u {vlogic})
 rrun run_src run 1k
-vpre pre_src 0 0
+vpre pre_src 0 pwl(0 0 1u {vlogic} 1.3u {vlogic} 1.3001u 0)
 rpre pre_src pre_en 1k
-vrec rec_src 0 {vlogic}
+vrec rec_src 0 pwl(0 0 1u {vlogic})
 rrec rec_src recycle 1k
 
-xkeep vin vd vout 0 pre_en run clk_sw run run keeper
+* clk_sw from a clock buffer in the vd domain, as the sequencer drives it
+vclk clk_src 0 pulse(0 {vlogic} 1.2u 100p 100p 9.9n 20n)
+rclk clk_src clk 1k
+xbuf clk 0 0 vd vd clk_sw sky130_fd_sc_hd__clkbuf_2
+Cw_clk_sw clk_sw 0 60f
+
+xkeep vin vd vout 0 pre_en run clk_sw en rst_n keeper
 xdrv clk_sw recycle pa_hi pb_hi na_hi nb_hi pa_lo pb_lo na_lo nb_lo scr vin vd 0 gate_driver
 xcore vin vout 0 vd pa_hi pb_hi na_hi nb_hi pa_lo pb_lo na_lo nb_lo scr recycle lifcap_core
 cload vout 0 2n
 rload vout 0 {rl}
 
-.ic v(vout)={vexp} v(vd)={vdd/2} v(xcore.top1)={vexp} v(xcore.bot1)=0
-+ v(xcore.top2)={vdd} v(xcore.bot2)={vexp}
-
-.tran 200p 500n
+.tran 200p 1.7u
 .control
+optran 0 0 1 0 0 0
 save vin vd vout clk_sw xcore.xscr.g xcore.bot1 xcore.bot2
 save xcore.g1a xcore.g2a xcore.g3a xcore.g4a xcore.g1b xcore.g2b xcore.g3b xcore.g4b
 run
-meas tran vi avg v(vin) from=400n to=480n
-meas tran vdm avg v(vd) from=400n to=480n
+meas tran vi avg v(vin) from=1.6u to=1.68u
+meas tran vdm avg v(vd) from=1.6u to=1.68u
 let mu = (vi + vdm)/2
 let ml = vdm/2
 
-* clk_sw falls at 410.3 ns: SC1 leaves phase 1, SC2 enters it
-let tf = 405n
+* clk falls at 1.6101 us: SC1 leaves phase 1, SC2 enters it
+let tf = 1.605u
 meas tran u1 when xcore.g1a=$&mu rise=1 td=$&tf
 meas tran u2 when xcore.g2b=$&mu fall=1 td=$&tf
 meas tran l1 when xcore.g3a=$&ml rise=1 td=$&tf
@@ -50,8 +57,8 @@ meas tran u4 when xcore.g1b=$&mu fall=1 td=$&tf
 meas tran s1 when xcore.xscr.g=$&ml rise=1 td=$&tf
 meas tran s2 when xcore.xscr.g=$&ml fall=1 td=$&tf
 
-* clk_sw rises at 420.3 ns: the reverse
-let tr = 415n
+* clk rises at 1.62 us: the reverse
+let tr = 1.615u
 meas tran v1 when xcore.g2a=$&mu fall=1 td=$&tr
 meas tran v2 when xcore.g1b=$&mu rise=1 td=$&tr
 meas tran k1 when xcore.g4a=$&ml fall=1 td=$&tr
@@ -90,8 +97,8 @@ let scr_guard_ns = 1e9*vecmin(ms)
 let upper_dead_ns = 1e9*(vecmin(up_close) - vecmax(up_open))
 let lower_dead_ns = 1e9*(vecmin(lo_close) - vecmax(lo_open))
 let scr_width_ns = 1e9*(s2 - s1)
-meas tran b1 min xcore.bot1 from=400n to=480n
-meas tran b2 min xcore.bot2 from=400n to=480n
+meas tran b1 min xcore.bot1 from=1.6u to=1.68u
+meas tran b2 min xcore.bot2 from=1.6u to=1.68u
 compose bm values $&b1 $&b2
 let bot_min_v = vecmin(bm)
 echo "nest_open_ns = $&nest_open_ns"

@@ -70,7 +70,7 @@ C {lab_pin.sym} 820 -330 0 1 {name=l25 lab=vin}
 C {lab_pin.sym} 780 -300 0 0 {name=l26 lab=xb}
 C {lab_pin.sym} 820 -270 0 1 {name=l27 lab=x}
 C {lab_pin.sym} 820 -300 0 1 {name=l28 lab=vin}
-T {pull-ups 0.5/20: hold a high but lose to the restore (0.42/20 has no valid ss model)} 840 -360 0 0 0.2 0.2 {}
+T {pull-ups 0.5/20: hold a high but lose to the restore (0.42/20 has no valid ss model). A stack of them stalled the simulator at every edge} 840 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -150 0 0 {name=MU1 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -130,13 +130,13 @@ C {lab_pin.sym} 20 470 0 1 {name=l53 lab=f1}
 C {lab_pin.sym} -20 500 0 0 {name=l54 lab=inb}
 C {lab_pin.sym} 20 530 0 1 {name=l55 lab=w1}
 C {lab_pin.sym} 20 500 0 1 {name=l56 lab=gnd}
-T {a minimum switch over 1 Mohm of res_xhigh_po: 1.6 uA of static current, which still flips a wrong latch.} 40 560 0 0 0.2 0.2 {}
+T {a minimum switch over 0.33 Mohm of res_xhigh_po: 1.1 to 2.6 uA into a wrong latch, at least 3.6 times its pull-up.} 40 560 0 0 0.2 0.2 {}
 T {A long-channel device here moved f1 0.8 V above vd at every edge, so the current is set by a resistor} 40 585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 20 650 0 0 {name=RW1 W=0.35 L=175 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 20 650 0 0 {name=RW1 W=0.35 L=58 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 20 620 0 1 {name=l57 lab=w1}
 C {lab_pin.sym} 20 680 0 1 {name=l59 lab=gnd}
 C {lab_pin.sym} 0 650 0 0 {name=l60 lab=gnd}
-C {sky130_fd_pr/res_xhigh_po.sym} 220 650 0 0 {name=RW3 W=0.35 L=175 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 220 650 0 0 {name=RW3 W=0.35 L=58 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 220 620 0 1 {name=l69 lab=w3}
 C {lab_pin.sym} 220 680 0 1 {name=l71 lab=gnd}
 C {lab_pin.sym} 200 650 0 0 {name=l72 lab=gnd}

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {cross-coupled nand pair: a phase turns on only after the other has been off for the delay of the chain wired to fba and fbb} -40 -430 0 0 0.25 0.25 {}
-T {taps: 6 stages (tsa, tsb) give the 1.2 ns lower deadtime, 10 stages (tla, tlb) the 1.8 ns upper one; the level above picks them} -40 -400 0 0 0.25 0.25 {}
-T {scr is high from 2 to 4 stages after either phase turns off, inside the short deadtime} -40 -370 0 0 0.25 0.25 {}
+T {taps: 8 stages (tsa, tsb) set the lower deadtime and 10 stages (tla, tlb) start the longer upper one; the level above picks them} -40 -400 0 0 0.25 0.25 {}
+T {scr is high from 3 to 5 stages after either phase turns off, so it sits in the middle of the 8-stage deadtime} -40 -370 0 0 0.25 0.25 {}
 C {ipin.sym} -600 -300 0 0 {name=p1 lab=clk}
 C {ipin.sym} -600 -270 0 0 {name=p2 lab=fba}
 C {ipin.sym} -600 -240 0 0 {name=p3 lab=fbb}
@@ -257,13 +257,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 870 0 1 {name=l113 lab=vhi}
 C {lab_pin.sym} 980 900 0 0 {name=l114 lab=a5}
-C {lab_pin.sym} 1020 930 0 1 {name=l115 lab=tsa}
+C {lab_pin.sym} 1020 930 0 1 {name=l115 lab=a6}
 C {lab_pin.sym} 1020 900 0 1 {name=l116 lab=vpb}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1100 0 0 {name=MDA6N L=0.45 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 1070 0 1 {name=l117 lab=tsa}
+C {lab_pin.sym} 1020 1070 0 1 {name=l117 lab=a6}
 C {lab_pin.sym} 980 1100 0 0 {name=l118 lab=a5}
 C {lab_pin.sym} 1020 1130 0 1 {name=l119 lab=vlo}
 C {lab_pin.sym} 1020 1100 0 1 {name=l120 lab=vnb}
@@ -272,7 +272,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 1 {name=l121 lab=vhi}
-C {lab_pin.sym} 1180 900 0 0 {name=l122 lab=tsa}
+C {lab_pin.sym} 1180 900 0 0 {name=l122 lab=a6}
 C {lab_pin.sym} 1220 930 0 1 {name=l123 lab=a7}
 C {lab_pin.sym} 1220 900 0 1 {name=l124 lab=vpb}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1100 0 0 {name=MDA7N L=0.45 W=0.5 nf=1 mult=1
@@ -280,7 +280,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1070 0 1 {name=l125 lab=a7}
-C {lab_pin.sym} 1180 1100 0 0 {name=l126 lab=tsa}
+C {lab_pin.sym} 1180 1100 0 0 {name=l126 lab=a6}
 C {lab_pin.sym} 1220 1130 0 1 {name=l127 lab=vlo}
 C {lab_pin.sym} 1220 1100 0 1 {name=l128 lab=vnb}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 900 0 0 {name=MDA8P L=0.45 W=1 nf=1 mult=1
@@ -289,13 +289,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 870 0 1 {name=l129 lab=vhi}
 C {lab_pin.sym} 1380 900 0 0 {name=l130 lab=a7}
-C {lab_pin.sym} 1420 930 0 1 {name=l131 lab=a8}
+C {lab_pin.sym} 1420 930 0 1 {name=l131 lab=tsa}
 C {lab_pin.sym} 1420 900 0 1 {name=l132 lab=vpb}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1100 0 0 {name=MDA8N L=0.45 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 1070 0 1 {name=l133 lab=a8}
+C {lab_pin.sym} 1420 1070 0 1 {name=l133 lab=tsa}
 C {lab_pin.sym} 1380 1100 0 0 {name=l134 lab=a7}
 C {lab_pin.sym} 1420 1130 0 1 {name=l135 lab=vlo}
 C {lab_pin.sym} 1420 1100 0 1 {name=l136 lab=vnb}
@@ -304,7 +304,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 870 0 1 {name=l137 lab=vhi}
-C {lab_pin.sym} 1580 900 0 0 {name=l138 lab=a8}
+C {lab_pin.sym} 1580 900 0 0 {name=l138 lab=tsa}
 C {lab_pin.sym} 1620 930 0 1 {name=l139 lab=a9}
 C {lab_pin.sym} 1620 900 0 1 {name=l140 lab=vpb}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1100 0 0 {name=MDA9N L=0.45 W=0.5 nf=1 mult=1
@@ -312,7 +312,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1070 0 1 {name=l141 lab=a9}
-C {lab_pin.sym} 1580 1100 0 0 {name=l142 lab=a8}
+C {lab_pin.sym} 1580 1100 0 0 {name=l142 lab=tsa}
 C {lab_pin.sym} 1620 1130 0 1 {name=l143 lab=vlo}
 C {lab_pin.sym} 1620 1100 0 1 {name=l144 lab=vnb}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 900 0 0 {name=MDA10P L=0.45 W=1 nf=1 mult=1
@@ -418,13 +418,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1370 0 1 {name=l193 lab=vhi}
 C {lab_pin.sym} 980 1400 0 0 {name=l194 lab=b5}
-C {lab_pin.sym} 1020 1430 0 1 {name=l195 lab=tsb}
+C {lab_pin.sym} 1020 1430 0 1 {name=l195 lab=b6}
 C {lab_pin.sym} 1020 1400 0 1 {name=l196 lab=vpb}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1600 0 0 {name=MDB6N L=0.45 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 1570 0 1 {name=l197 lab=tsb}
+C {lab_pin.sym} 1020 1570 0 1 {name=l197 lab=b6}
 C {lab_pin.sym} 980 1600 0 0 {name=l198 lab=b5}
 C {lab_pin.sym} 1020 1630 0 1 {name=l199 lab=vlo}
 C {lab_pin.sym} 1020 1600 0 1 {name=l200 lab=vnb}
@@ -433,7 +433,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1370 0 1 {name=l201 lab=vhi}
-C {lab_pin.sym} 1180 1400 0 0 {name=l202 lab=tsb}
+C {lab_pin.sym} 1180 1400 0 0 {name=l202 lab=b6}
 C {lab_pin.sym} 1220 1430 0 1 {name=l203 lab=b7}
 C {lab_pin.sym} 1220 1400 0 1 {name=l204 lab=vpb}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=MDB7N L=0.45 W=0.5 nf=1 mult=1
@@ -441,7 +441,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1570 0 1 {name=l205 lab=b7}
-C {lab_pin.sym} 1180 1600 0 0 {name=l206 lab=tsb}
+C {lab_pin.sym} 1180 1600 0 0 {name=l206 lab=b6}
 C {lab_pin.sym} 1220 1630 0 1 {name=l207 lab=vlo}
 C {lab_pin.sym} 1220 1600 0 1 {name=l208 lab=vnb}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 1400 0 0 {name=MDB8P L=0.45 W=1 nf=1 mult=1
@@ -450,13 +450,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1370 0 1 {name=l209 lab=vhi}
 C {lab_pin.sym} 1380 1400 0 0 {name=l210 lab=b7}
-C {lab_pin.sym} 1420 1430 0 1 {name=l211 lab=b8}
+C {lab_pin.sym} 1420 1430 0 1 {name=l211 lab=tsb}
 C {lab_pin.sym} 1420 1400 0 1 {name=l212 lab=vpb}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1600 0 0 {name=MDB8N L=0.45 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 1570 0 1 {name=l213 lab=b8}
+C {lab_pin.sym} 1420 1570 0 1 {name=l213 lab=tsb}
 C {lab_pin.sym} 1380 1600 0 0 {name=l214 lab=b7}
 C {lab_pin.sym} 1420 1630 0 1 {name=l215 lab=vlo}
 C {lab_pin.sym} 1420 1600 0 1 {name=l216 lab=vnb}
@@ -465,7 +465,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1370 0 1 {name=l217 lab=vhi}
-C {lab_pin.sym} 1580 1400 0 0 {name=l218 lab=b8}
+C {lab_pin.sym} 1580 1400 0 0 {name=l218 lab=tsb}
 C {lab_pin.sym} 1620 1430 0 1 {name=l219 lab=b9}
 C {lab_pin.sym} 1620 1400 0 1 {name=l220 lab=vpb}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1600 0 0 {name=MDB9N L=0.45 W=0.5 nf=1 mult=1
@@ -473,7 +473,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1570 0 1 {name=l221 lab=b9}
-C {lab_pin.sym} 1580 1600 0 0 {name=l222 lab=b8}
+C {lab_pin.sym} 1580 1600 0 0 {name=l222 lab=tsb}
 C {lab_pin.sym} 1620 1630 0 1 {name=l223 lab=vlo}
 C {lab_pin.sym} 1620 1600 0 1 {name=l224 lab=vnb}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1400 0 0 {name=MDB10P L=0.45 W=1 nf=1 mult=1
@@ -492,21 +492,21 @@ C {lab_pin.sym} 1820 1570 0 1 {name=l229 lab=tlb}
 C {lab_pin.sym} 1780 1600 0 0 {name=l230 lab=b9}
 C {lab_pin.sym} 1820 1630 0 1 {name=l231 lab=vlo}
 C {lab_pin.sym} 1820 1600 0 1 {name=l232 lab=vnb}
-T {scr window: nand(a2, not a4) and nand(b2, not b4), combined by a nand; minimum sizes} -40 1750 0 0 0.25 0.25 {}
+T {scr window: nand(a5, not a3) and nand(b5, not b3), combined by a nand; minimum sizes} -40 1750 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1900 0 0 {name=MSA2 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1870 0 1 {name=l233 lab=vhi}
-C {lab_pin.sym} -20 1900 0 0 {name=l234 lab=a4}
-C {lab_pin.sym} 20 1930 0 1 {name=l235 lab=a4b}
+C {lab_pin.sym} -20 1900 0 0 {name=l234 lab=a3}
+C {lab_pin.sym} 20 1930 0 1 {name=l235 lab=a3b}
 C {lab_pin.sym} 20 1900 0 1 {name=l236 lab=vpb}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=MSA1 L=0.15 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2070 0 1 {name=l237 lab=a4b}
-C {lab_pin.sym} -20 2100 0 0 {name=l238 lab=a4}
+C {lab_pin.sym} 20 2070 0 1 {name=l237 lab=a3b}
+C {lab_pin.sym} -20 2100 0 0 {name=l238 lab=a3}
 C {lab_pin.sym} 20 2130 0 1 {name=l239 lab=vlo}
 C {lab_pin.sym} 20 2100 0 1 {name=l240 lab=vnb}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1900 0 0 {name=MSA5 L=0.15 W=1 nf=1 mult=1
@@ -514,7 +514,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1870 0 1 {name=l241 lab=vhi}
-C {lab_pin.sym} 180 1900 0 0 {name=l242 lab=a2}
+C {lab_pin.sym} 180 1900 0 0 {name=l242 lab=a5}
 C {lab_pin.sym} 220 1930 0 1 {name=l243 lab=san}
 C {lab_pin.sym} 220 1900 0 1 {name=l244 lab=vpb}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1900 0 0 {name=MSA6 L=0.15 W=1 nf=1 mult=1
@@ -522,7 +522,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1870 0 1 {name=l245 lab=vhi}
-C {lab_pin.sym} 380 1900 0 0 {name=l246 lab=a4b}
+C {lab_pin.sym} 380 1900 0 0 {name=l246 lab=a3b}
 C {lab_pin.sym} 420 1930 0 1 {name=l247 lab=san}
 C {lab_pin.sym} 420 1900 0 1 {name=l248 lab=vpb}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2100 0 0 {name=MSA3 L=0.15 W=1 nf=1 mult=1
@@ -530,7 +530,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 2070 0 1 {name=l249 lab=san}
-C {lab_pin.sym} 180 2100 0 0 {name=l250 lab=a2}
+C {lab_pin.sym} 180 2100 0 0 {name=l250 lab=a5}
 C {lab_pin.sym} 220 2130 0 1 {name=l251 lab=ya}
 C {lab_pin.sym} 220 2100 0 1 {name=l252 lab=vnb}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2100 0 0 {name=MSA4 L=0.15 W=1 nf=1 mult=1
@@ -538,7 +538,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 2070 0 1 {name=l253 lab=ya}
-C {lab_pin.sym} 380 2100 0 0 {name=l254 lab=a4b}
+C {lab_pin.sym} 380 2100 0 0 {name=l254 lab=a3b}
 C {lab_pin.sym} 420 2130 0 1 {name=l255 lab=vlo}
 C {lab_pin.sym} 420 2100 0 1 {name=l256 lab=vnb}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1900 0 0 {name=MSB2 L=0.15 W=1 nf=1 mult=1
@@ -546,15 +546,15 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1870 0 1 {name=l257 lab=vhi}
-C {lab_pin.sym} 580 1900 0 0 {name=l258 lab=b4}
-C {lab_pin.sym} 620 1930 0 1 {name=l259 lab=b4b}
+C {lab_pin.sym} 580 1900 0 0 {name=l258 lab=b3}
+C {lab_pin.sym} 620 1930 0 1 {name=l259 lab=b3b}
 C {lab_pin.sym} 620 1900 0 1 {name=l260 lab=vpb}
 C {sky130_fd_pr/nfet_01v8.sym} 600 2100 0 0 {name=MSB1 L=0.15 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 2070 0 1 {name=l261 lab=b4b}
-C {lab_pin.sym} 580 2100 0 0 {name=l262 lab=b4}
+C {lab_pin.sym} 620 2070 0 1 {name=l261 lab=b3b}
+C {lab_pin.sym} 580 2100 0 0 {name=l262 lab=b3}
 C {lab_pin.sym} 620 2130 0 1 {name=l263 lab=vlo}
 C {lab_pin.sym} 620 2100 0 1 {name=l264 lab=vnb}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1900 0 0 {name=MSB5 L=0.15 W=1 nf=1 mult=1
@@ -562,7 +562,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1870 0 1 {name=l265 lab=vhi}
-C {lab_pin.sym} 780 1900 0 0 {name=l266 lab=b2}
+C {lab_pin.sym} 780 1900 0 0 {name=l266 lab=b5}
 C {lab_pin.sym} 820 1930 0 1 {name=l267 lab=sbn}
 C {lab_pin.sym} 820 1900 0 1 {name=l268 lab=vpb}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1900 0 0 {name=MSB6 L=0.15 W=1 nf=1 mult=1
@@ -570,7 +570,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1870 0 1 {name=l269 lab=vhi}
-C {lab_pin.sym} 980 1900 0 0 {name=l270 lab=b4b}
+C {lab_pin.sym} 980 1900 0 0 {name=l270 lab=b3b}
 C {lab_pin.sym} 1020 1930 0 1 {name=l271 lab=sbn}
 C {lab_pin.sym} 1020 1900 0 1 {name=l272 lab=vpb}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2100 0 0 {name=MSB3 L=0.15 W=1 nf=1 mult=1
@@ -578,7 +578,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 2070 0 1 {name=l273 lab=sbn}
-C {lab_pin.sym} 780 2100 0 0 {name=l274 lab=b2}
+C {lab_pin.sym} 780 2100 0 0 {name=l274 lab=b5}
 C {lab_pin.sym} 820 2130 0 1 {name=l275 lab=yb}
 C {lab_pin.sym} 820 2100 0 1 {name=l276 lab=vnb}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 2100 0 0 {name=MSB4 L=0.15 W=1 nf=1 mult=1
@@ -586,7 +586,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 2070 0 1 {name=l277 lab=yb}
-C {lab_pin.sym} 980 2100 0 0 {name=l278 lab=b4b}
+C {lab_pin.sym} 980 2100 0 0 {name=l278 lab=b3b}
 C {lab_pin.sym} 1020 2130 0 1 {name=l279 lab=vlo}
 C {lab_pin.sym} 1020 2100 0 1 {name=l280 lab=vnb}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1900 0 0 {name=MSC3 L=0.15 W=1 nf=1 mult=1

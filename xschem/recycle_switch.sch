@@ -44,33 +44,65 @@ C {lab_pin.sym} 20 220 0 1 {name=l13 lab=y}
 C {lab_pin.sym} -20 250 0 0 {name=l14 lab=recycle}
 C {lab_pin.sym} 20 280 0 1 {name=l15 lab=gnd}
 C {lab_pin.sym} 20 250 0 1 {name=l16 lab=gnd}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -150 0 0 {name=MD2 L=0.15 W=12 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 500 -150 0 0 {name=MD2 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 -180 0 1 {name=l17 lab=vd}
-C {lab_pin.sym} 480 -150 0 0 {name=l18 lab=sn}
-C {lab_pin.sym} 520 -120 0 1 {name=l19 lab=g}
-C {lab_pin.sym} 520 -150 0 1 {name=l20 lab=vd}
-C {sky130_fd_pr/nfet_01v8.sym} 500 50 0 0 {name=MD1 L=0.15 W=6 nf=2 mult=1
+C {lab_pin.sym} 520 -180 0 1 {name=ld1 lab=vd}
+C {lab_pin.sym} 480 -150 0 0 {name=ld2 lab=sn}
+C {lab_pin.sym} 520 -120 0 1 {name=ld3 lab=s1}
+C {lab_pin.sym} 520 -150 0 1 {name=ld4 lab=vd}
+C {sky130_fd_pr/nfet_01v8.sym} 500 50 0 0 {name=MD1 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 20 0 1 {name=l21 lab=g}
-C {lab_pin.sym} 480 50 0 0 {name=l22 lab=sn}
-C {lab_pin.sym} 520 80 0 1 {name=l23 lab=gnd}
-C {lab_pin.sym} 520 50 0 1 {name=l24 lab=gnd}
-T {last driver: 6/12 um turn scr on in about 100 ps, within a third of the 0.5 ns window} 540 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 50 0 0 {name=MSCR L=0.15 W=80 nf=8 mult=1
+C {lab_pin.sym} 520 20 0 1 {name=ld5 lab=s1}
+C {lab_pin.sym} 480 50 0 0 {name=ld6 lab=sn}
+C {lab_pin.sym} 520 80 0 1 {name=ld7 lab=gnd}
+C {lab_pin.sym} 520 50 0 1 {name=ld8 lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 650 -150 0 0 {name=MD4 L=0.15 W=12 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 670 -180 0 1 {name=ld9 lab=vd}
+C {lab_pin.sym} 630 -150 0 0 {name=ld10 lab=s1}
+C {lab_pin.sym} 670 -120 0 1 {name=ld11 lab=s2}
+C {lab_pin.sym} 670 -150 0 1 {name=ld12 lab=vd}
+C {sky130_fd_pr/nfet_01v8.sym} 650 50 0 0 {name=MD3 L=0.15 W=6 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 20 0 1 {name=l25 lab=bot1}
-C {lab_pin.sym} 880 50 0 0 {name=l26 lab=g}
-C {lab_pin.sym} 920 80 0 1 {name=l27 lab=bot2}
-C {lab_pin.sym} 920 50 0 1 {name=l28 lab=gnd}
-T {scr: 80 um, about 30 ohm with the plates near vout/2, where its body effect is worst;} 940 -30 0 0 0.2 0.2 {}
-T {that shares the 4 pF plates within the window} 940 -5 0 0 0.2 0.2 {}
+C {lab_pin.sym} 670 20 0 1 {name=ld13 lab=s2}
+C {lab_pin.sym} 630 50 0 0 {name=ld14 lab=s1}
+C {lab_pin.sym} 670 80 0 1 {name=ld15 lab=gnd}
+C {lab_pin.sym} 670 50 0 1 {name=ld16 lab=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -150 0 0 {name=MD6 L=0.15 W=40 nf=8 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -180 0 1 {name=ld17 lab=vd}
+C {lab_pin.sym} 780 -150 0 0 {name=ld18 lab=s2}
+C {lab_pin.sym} 820 -120 0 1 {name=ld19 lab=g}
+C {lab_pin.sym} 820 -150 0 1 {name=ld20 lab=vd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 50 0 0 {name=MD5 L=0.15 W=20 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 20 0 1 {name=ld21 lab=g}
+C {lab_pin.sym} 780 50 0 0 {name=ld22 lab=s2}
+C {lab_pin.sym} 820 80 0 1 {name=ld23 lab=gnd}
+C {lab_pin.sym} 820 50 0 1 {name=ld24 lab=gnd}
+T {last driver: three stages of taper 3 end at 20/40 um, which turn the 0.42 pF scr gate on in about 100 ps} 540 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 50 0 0 {name=MSCR L=0.15 W=400 nf=40 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 20 0 1 {name=l25 lab=bot1}
+C {lab_pin.sym} 980 50 0 0 {name=l26 lab=g}
+C {lab_pin.sym} 1020 80 0 1 {name=l27 lab=bot2}
+C {lab_pin.sym} 1020 50 0 1 {name=l28 lab=gnd}
+T {scr: 400 um, 26 ohm at tt and 68 ohm at ss, 85 C with the plates at vout/2, where its body effect is worst.} 1040 -30 0 0 0.2 0.2 {}
+T {The time constant with two 4 pF plates in series is then 0.05 to 0.14 ns, within a third of the 0.49 ns window} 1040 -5 0 0 0.2 0.2 {}
 C {capa.sym} 700 250 0 0 {name=Cw_g m=1 value=20f footprint=1206 device="wire load"}
 C {lab_pin.sym} 700 220 0 1 {name=l29 lab=g}
 C {lab_pin.sym} 700 280 0 1 {name=l30 lab=gnd}
