@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {taper 5 from a 1 um input, so a noc_gen output drives it in under 50 ps} -40 -260 0 0 0.25 0.25 {}
-T {last stage sized for the largest switch gate (S1 or S3, 0.48 pF and 40 fF of wire): 24/48 um switch it in about 150 ps} -40 -230 0 0 0.25 0.25 {}
+T {last stage sized for the largest switch gate (S1 or S3, 0.54 pF and 40 fF of wire): 24/48 um switch it in about 150 ps} -40 -230 0 0 0.25 0.25 {}
 T {bodies are ports so the cell serves both domains (upper: vpb=vin, vnb=vd in an isolated p-well)} -40 -200 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -120 0 0 {name=p1 lab=in}
 C {opin.sym} -400 -90 0 0 {name=p2 lab=out}

@@ -36,7 +36,8 @@ xph2 vin vout 0 g21 g22 g23 g24 top2 bot2 sc_stage
 it2 vout top2 {itest}
 ib2 0 bot2 {itest}
 
-* recycle switch between two plates at vout/2
+* scr between two plates at vout/2, with the two 4 pF plates in series for its
+* time constant
 vscr scr 0 {vdd/2}
 vrec recycle 0 {vdd/2}
 xscr scr recycle pl1 pl2 vd 0 recycle_switch
@@ -56,14 +57,14 @@ let r_s3_ohm = (v(bot1) - op1.v(bot1))/2e-4
 let r_s2_ohm = (op1.v(top2) - v(top2))/2e-4
 let r_s4_ohm = (op1.v(bot2) - v(bot2))/2e-4
 let r_scr_ohm = (op1.v(pl1) - v(pl1))/2e-4
-let rfsl_ohm = (r_s1_ohm + r_s2_ohm + r_s3_ohm + r_s4_ohm)/(4*(1 - 2*1.8/20))
+let r_mean_ohm = (r_s1_ohm + r_s2_ohm + r_s3_ohm + r_s4_ohm)/4
 let scr_tau_ns = 1e9*r_scr_ohm*2e-12
 echo "r_s1_ohm = $&r_s1_ohm"
 echo "r_s2_ohm = $&r_s2_ohm"
 echo "r_s3_ohm = $&r_s3_ohm"
 echo "r_s4_ohm = $&r_s4_ohm"
 echo "r_scr_ohm = $&r_scr_ohm"
-echo "rfsl_ohm = $&rfsl_ohm"
+echo "r_mean_ohm = $&r_mean_ohm"
 echo "scr_tau_ns = $&scr_tau_ns"
 .endc
 .end
