@@ -67,10 +67,13 @@ xnoc_lo clk_lo pa_lo pb_lo na_lo nb_lo scr tsb_lo tsa_lo tsa_lo tla_lo tsb_lo tl
 * dummy load
 * an upper-domain inverter switching a MIM at clk_sw rate returns to vd the
 * charge that the lower-only loads (sequencer divider, scr driver, replica,
-* delay line, level shifter drivers) take from it
+* delay line, level shifter drivers) take from it. The 20 x 20 um MIM returns
+* about 65 uA at 50 MHz and leaves the domains a little short, because the keeper
+* sources current into vd more readily than it sinks it. The buffer keeps the
+* load off the level shifter's output
 xdb1n dmyb clk_hib vd vd sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdb1p dmyb clk_hib vin vin sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdm1 dmy dmyb vd vd sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xdm2 dmy dmyb vin vin sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=4 ad=2.61 as=3.48 pd=19.74 ps=26.32
-xdmc dmy vd sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+xdm1 dmy dmyb vd vd sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xdm2 dmy dmyb vin vin sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=4 ad=1.74 as=2.32 pd=13.16 ps=17.74
+xdmc dmy vd sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
 .ends

@@ -30,7 +30,7 @@ C {lab_pin.sym} 20 -180 0 1 {name=l5 lab=inb}
 C {lab_pin.sym} -20 -150 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 20 -120 0 1 {name=l7 lab=gnd}
 C {lab_pin.sym} 20 -150 0 1 {name=l8 lab=gnd}
-T {2/4 um drive 100 fF in about 80 ps} 40 -360 0 0 0.2 0.2 {}
+T {2/4 um drivers for the 208 fF capacitors} 40 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=ML4 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -54,7 +54,7 @@ C {lab_pin.sym} 450 -270 0 1 {name=l18 lab=inbuf}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 450 -150 0 0 {name=C2 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 450 -180 0 1 {name=l19 lab=xb}
 C {lab_pin.sym} 450 -120 0 1 {name=l20 lab=inb}
-T {10 x 10 um, 126 fF: against about 15 fF on each latch node the kick is 0.9 vd} 480 -360 0 0 0.2 0.2 {}
+T {10 x 10 um, 208 fF: against about 20 fF on each latch node the kick is 0.9 vd} 480 -360 0 0 0.2 0.2 {}
 C {capa.sym} 600 -300 0 0 {name=Cw_x m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 600 -330 0 1 {name=l21 lab=x}
 C {lab_pin.sym} 600 -270 0 1 {name=l22 lab=vd}
@@ -70,7 +70,7 @@ C {lab_pin.sym} 820 -330 0 1 {name=l25 lab=vin}
 C {lab_pin.sym} 780 -300 0 0 {name=l26 lab=xb}
 C {lab_pin.sym} 820 -270 0 1 {name=l27 lab=x}
 C {lab_pin.sym} 820 -300 0 1 {name=l28 lab=vin}
-T {pull-ups 0.5/20: hold a high but lose to the restore (0.42/20 has no valid ss model). A stack of them stalled the simulator at every edge} 840 -360 0 0 0.2 0.2 {}
+T {pull-ups 0.5/20: hold a high but lose to the restore (0.42/20 has no valid ss model). A series stack of them stopped the whole-circuit transient at the first clock edge} 840 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -150 0 0 {name=MU1 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

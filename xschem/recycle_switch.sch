@@ -92,7 +92,7 @@ C {lab_pin.sym} 820 20 0 1 {name=ld21 lab=g}
 C {lab_pin.sym} 780 50 0 0 {name=ld22 lab=s2}
 C {lab_pin.sym} 820 80 0 1 {name=ld23 lab=gnd}
 C {lab_pin.sym} 820 50 0 1 {name=ld24 lab=gnd}
-T {last driver: three stages of taper 3 end at 20/40 um, which turn the 0.42 pF scr gate on in about 100 ps} 540 -260 0 0 0.2 0.2 {}
+T {last driver: three stages of taper 3, ending at 20/40 um for the 400 um scr gate} 540 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 50 0 0 {name=MSCR L=0.15 W=400 nf=40 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -102,7 +102,7 @@ C {lab_pin.sym} 980 50 0 0 {name=l26 lab=g}
 C {lab_pin.sym} 1020 80 0 1 {name=l27 lab=bot2}
 C {lab_pin.sym} 1020 50 0 1 {name=l28 lab=gnd}
 T {scr: 400 um, 26 ohm at tt and 68 ohm at ss, 85 C with the plates at vout/2, where its body effect is worst.} 1040 -30 0 0 0.2 0.2 {}
-T {The time constant with two 4 pF plates in series is then 0.05 to 0.14 ns, within a third of the 0.49 ns window} 1040 -5 0 0 0.2 0.2 {}
+T {With two 4 pF plates in series that is 0.05 and 0.14 ns, against windows of 0.29 and 0.40 ns} 1040 -5 0 0 0.2 0.2 {}
 C {capa.sym} 700 250 0 0 {name=Cw_g m=1 value=20f footprint=1206 device="wire load"}
 C {lab_pin.sym} 700 220 0 1 {name=l29 lab=g}
 C {lab_pin.sym} 700 280 0 1 {name=l30 lab=gnd}
