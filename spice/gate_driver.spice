@@ -24,8 +24,8 @@ xub4p fb_hi ub3 vin vin sky130_fd_pr__pfet_01v8 L=0.45 W=1 nf=1 ad=0.29 as=0.29 
 
 * lower path replica
 * the level shifter's own devices, built in the lower domain, give the lower
-* path the same delay and the same rise and fall mismatch at every corner, so
-* the nesting depends only on the stage counts
+* path the same delay and the same rise and fall mismatch at every corner, and
+* the nesting is set by stage counts
 xrl1n inb_r clk_sw gnd gnd sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrl1p inb_r clk_sw vd vd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrl3n inbuf_r inb_r gnd gnd sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

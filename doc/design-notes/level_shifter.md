@@ -42,3 +42,34 @@ it. The overshoot followed the device length: 0.5/20 gave 2.37 V, 0.42/4 gave
 20 um channel's charge at once, which a real channel that long could not do. The
 current limit is now 1 Mohm of res_xhigh_po under a minimum switch, and f1 stays
 within 0.08 V of vd after start-up at ss_hot.
+
+## Restore barely stronger than the latch pull-up
+
+With 1 Mohm under the restore switch, the restore sank 0.90 uA from a wrong latch
+node held at the middle of the upper domain, while the 0.5/20 pull-up sourced
+0.71 uA into it (ff_cold). The block bench driver_restore holds x at
+(vin + vd)/2 and xb at vd with clk_sw low, reads the net current, and repeats with
+clk_sw high, where the restore is off, to separate the two.
+
+A stack of three 0.5/20 pull-ups was tried first. It gave ratios of 3.9 to 5.2, but
+the whole-circuit nesting bench at tt did not finish in its 10 minutes. A copy run
+by hand crawled from the first clock edge on, and without KLU it stopped there with
+the time step too small at the bridge nfet. With a single pull-up the same copy ran
+its first 0.1 us of switching in 41 s. The pull-up is a single 0.5/20 again, and the restore resistor is now
+0.35 x 58 um (0.33 Mohm).
+
+| Corner | Restore (uA) | Pull-up (uA) | Ratio |
+| --- | --- | --- | --- |
+| tt | 1.78 | 0.44 | 4.0 |
+| ss_hot | 1.05 | 0.27 | 3.9 |
+| ss_cold | 1.14 | 0.24 | 4.8 |
+| ff_hot | 2.61 | 0.71 | 3.7 |
+| ff_cold | 2.55 | 0.71 | 3.6 |
+
+Currents from driver_restore at each corner, 2026-12-22.
+
+A latch started in the wrong state with clk_sw low now clears in 0.12 to 0.20 us
+(driver_restore, free copy of the cell). The restore conducts on one side whenever
+clk_sw is static, so it adds to the power-down current. The powerdown bench at ff_hot gave 12.5 uA
+(limit 20) with this restore and the larger switches and buffers of the same
+revision, against 9.6 uA for the first-cut circuit.

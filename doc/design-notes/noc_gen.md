@@ -14,3 +14,69 @@ At L = 0.5 um a chain stage took 185 ps, so six stages gave 1.87 ns against the
 1.2 ns wanted for the lower domain. L = 0.45 um gives about 150 ps a stage, and
 1.30 ns (6 stages) and 1.95 ns (10 stages) with the kit's source and drain
 resistance included, in the same block run.
+
+## Nesting held by tuning
+
+The lower domain took its clock through four L = 0.45 um inverters that were sized
+to match the level shifter and add 0.3 ns, and the upper deadtime was four chain
+stages longer than the lower one. The level shifter does not scale with the corner
+as an inverter chain does, and its rise and fall differ, so the skew between the
+two paths moved with the corner and the edge and took most of the difference
+between the deadtimes. The nesting bench, then driven by an ideal pulse on clk_sw,
+gave margins of 0.23 ns (open) and 0.19 ns (close) at tt and 0.14 and 0.18 ns at
+ff_cold, with an scr guard of 0.22 ns at ff_cold.
+
+The lower path now starts from a replica of the level shifter in gate_driver,
+built from the same devices in the lower domain: the two input inverters, the
+two 208 fF coupling capacitors, the latch and the two output inverters, with a
+load that matches the dummy-load buffer on the real shifter's outb. Both domains
+therefore see the same shifter delay and the same rise and fall mismatch at every
+corner, and the nesting is set by counts of one chain stage instead of by two
+different circuits that happen to match:
+
+| Path | Stages after the shifter |
+| --- | --- |
+| lower domain, every edge | 4 |
+| lower deadtime (tsa, tsb) | 8 |
+| scr window | taps 3 to 5 of the lower chain |
+| upper deadtime (tla, tlb and four stages in gate_driver) | 14 |
+
+The replica latch has no bridge restore, because its nodes can follow their own
+drivers through 0.33 Mohm of res_xhigh_po. That sets it to clk_sw from power-up
+on and draws no static current once it agrees. The Scr window moved from taps 2
+and 4 to taps 3 and 5, so that it sits in the middle of the longer lower deadtime.
+
+The nesting bench now drives clk_sw from a sky130_fd_sc_hd__clkbuf_2 in the vd
+domain with 60 fF of wire, and starts from a 1 us supply ramp with the keeper in
+reset, so the margins include the real level shifter's response to a standard-cell
+edge.
+
+| Corner | Open (ns) | Close (ns) | Scr guard (ns) | Upper deadtime (ns) | Lower deadtime (ns) | Scr window (ns) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.53 | 0.66 | 0.48 | 2.76 | 1.47 | 0.29 |
+| ss_hot | 0.81 | 0.81 | 0.72 | 3.91 | 2.15 | 0.42 |
+| ss_cold | 0.67 | 1.45 | 0.68 | 4.40 | 2.11 | 0.37 |
+| ff_hot | 0.43 | 0.36 | 0.37 | 2.03 | 1.15 | 0.26 |
+| ff_cold | 0.35 | 0.49 | 0.32 | 1.96 | 1.05 | 0.21 |
+
+Margins at the switch gates from `signoff sim signoff/lifcap.toml nesting` at each
+corner, 2026-12-22. In this bench vd sits 50 to 80 mV above vin/2, which lowers the
+upper domain's supply and slows its chain. With vd at vin/2 the close margins would
+be smaller, most of all at ff_hot.
+
+The slip of the planted fault (the upper generator wired to the 8-stage taps)
+gives a close margin of -0.5 ns at tt in the same bench.
+
+## Upper deadtime against a quarter period
+
+A cross-coupled pair with delayed feedback only works while its deadtime is
+shorter than a quarter of the period (5 ns at 50 MHz). Beyond that the feedback of
+one phase still shows the other phase off when the clock changes, and the phase
+turns on, off and on again within a half period. The nesting bench at ss_cold did
+this with the first sizing of the gate driver's dummy load: the dummy returned
+more charge to vd than the lower domain used, the keeper sank 120 uA, vd rose to
+1.66 V (vin/2 + 160 mV), and the upper chain, running from 1.34 V, stretched past
+5 ns. The dummy is now 20 x 20 um and leaves the domains slightly short, which the
+keeper sources. The 14-stage upper deadtime is 4.4 ns at ss_cold with vd 69 mV
+above vin/2 in that bench, so the margin to the quarter period is small there and
+vd must not rise further.
