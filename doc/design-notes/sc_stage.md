@@ -50,4 +50,7 @@ share about two thirds of their charge at that corner. This is not met.
 
 The larger gates and Scr cost efficiency. The load bench gave 72.9 % at tt and
 73.3 % at ss_hot, against 75.8 % at tt for the first-cut circuit, so the stretch row
-of 75 % at tt is no longer met. No-load input power at tt rose from 1.76 to NOLOAD mW.
+of 75 % at tt is no longer met. No-load input power at tt rose from 1.76 to 2.25 mW.
+The width is set by the Rfsl budget at ss_hot with the longer deadtime, so a
+smaller switch would win back efficiency only by missing that budget. Scr still
+gains 5.4 points at 1 mA in the recycle bench at tt (7.6 points before).
