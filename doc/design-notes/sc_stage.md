@@ -48,8 +48,8 @@ plates at vout/2 is close to zero, and a time constant of a third of its 0.37 ns
 window would take about 1.2 mm, three times the gate charge. At 400 um the plates
 share about two thirds of their charge at that corner. This is not met.
 
-The larger gates and Scr cost efficiency. The load bench gave 72.9 % at tt and
-73.3 % at ss_hot, against 75.8 % at tt for the first-cut circuit, so the stretch row
+The larger gates and Scr cost efficiency. The load bench gave 72.9 % at tt,
+73.3 % at ss_hot, 73.6 % at ss_cold and 70.5 % at ff_hot (ff_cold not run), against 75.8 % at tt for the first-cut circuit, so the stretch row
 of 75 % at tt is no longer met. No-load input power at tt rose from 1.76 to 2.25 mW.
 The width is set by the Rfsl budget at ss_hot with the longer deadtime, so a
 smaller switch would win back efficiency only by missing that budget. Scr still
