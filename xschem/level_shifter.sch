@@ -30,7 +30,7 @@ C {lab_pin.sym} 20 -180 0 1 {name=l5 lab=inb}
 C {lab_pin.sym} -20 -150 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 20 -120 0 1 {name=l7 lab=gnd}
 C {lab_pin.sym} 20 -150 0 1 {name=l8 lab=gnd}
-T {2/4 um drive 100 fF in about 80 ps} 40 -360 0 0 0.2 0.2 {}
+T {2/4 um drivers for the 208 fF capacitors} 40 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=ML4 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -54,7 +54,7 @@ C {lab_pin.sym} 450 -270 0 1 {name=l18 lab=inbuf}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 450 -150 0 0 {name=C2 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 450 -180 0 1 {name=l19 lab=xb}
 C {lab_pin.sym} 450 -120 0 1 {name=l20 lab=inb}
-T {10 x 10 um, 126 fF: against about 15 fF on each latch node the kick is 0.9 vd} 480 -360 0 0 0.2 0.2 {}
+T {10 x 10 um, 208 fF: against about 20 fF on each latch node the kick is 0.9 vd} 480 -360 0 0 0.2 0.2 {}
 C {capa.sym} 600 -300 0 0 {name=Cw_x m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 600 -330 0 1 {name=l21 lab=x}
 C {lab_pin.sym} 600 -270 0 1 {name=l22 lab=vd}
@@ -70,7 +70,7 @@ C {lab_pin.sym} 820 -330 0 1 {name=l25 lab=vin}
 C {lab_pin.sym} 780 -300 0 0 {name=l26 lab=xb}
 C {lab_pin.sym} 820 -270 0 1 {name=l27 lab=x}
 C {lab_pin.sym} 820 -300 0 1 {name=l28 lab=vin}
-T {pull-ups 0.5/20: hold a high but lose to the restore (0.42/20 has no valid ss model)} 840 -360 0 0 0.2 0.2 {}
+T {pull-ups 0.5/20: hold a high but lose to the restore (0.42/20 has no valid ss model). A series stack of them stopped the whole-circuit transient at the first clock edge} 840 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -150 0 0 {name=MU1 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -130,13 +130,13 @@ C {lab_pin.sym} 20 470 0 1 {name=l53 lab=f1}
 C {lab_pin.sym} -20 500 0 0 {name=l54 lab=inb}
 C {lab_pin.sym} 20 530 0 1 {name=l55 lab=w1}
 C {lab_pin.sym} 20 500 0 1 {name=l56 lab=gnd}
-T {a minimum switch over 1 Mohm of res_xhigh_po: 1.6 uA of static current, which still flips a wrong latch.} 40 560 0 0 0.2 0.2 {}
+T {a minimum switch over 0.33 Mohm of res_xhigh_po: 1.1 to 2.6 uA into a wrong latch, at least 3.6 times its pull-up.} 40 560 0 0 0.2 0.2 {}
 T {A long-channel device here moved f1 0.8 V above vd at every edge, so the current is set by a resistor} 40 585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 20 650 0 0 {name=RW1 W=0.35 L=175 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 20 650 0 0 {name=RW1 W=0.35 L=58 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 20 620 0 1 {name=l57 lab=w1}
 C {lab_pin.sym} 20 680 0 1 {name=l59 lab=gnd}
 C {lab_pin.sym} 0 650 0 0 {name=l60 lab=gnd}
-C {sky130_fd_pr/res_xhigh_po.sym} 220 650 0 0 {name=RW3 W=0.35 L=175 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 220 650 0 0 {name=RW3 W=0.35 L=58 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 220 620 0 1 {name=l69 lab=w3}
 C {lab_pin.sym} 220 680 0 1 {name=l71 lab=gnd}
 C {lab_pin.sym} 200 650 0 0 {name=l72 lab=gnd}
