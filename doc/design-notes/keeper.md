@@ -165,15 +165,19 @@ start from a supply ramp. The ramp deck runs at 3.6 V.
 | ramp | ff_hot, 3.6 V | largest abs(vd - vin/2), input ramp | 43.1 mV | 72.9 mV |
 | ramp | ff_hot, 3.6 V | largest abs(vd - vin/2), wake-up to the end | 22.1 mV | 298 mV |
 | ramp | ff_hot, 3.6 V | stress_v | 2.17 V, in the sequencer (x_48_, 11.9 us) | 2.39 V, run cascode |
-| ramp | ss_cold, 3.6 V | RAMP_SS_COLD | | |
+| ramp | ss_cold, 3.6 V | largest abs(vd - vin/2), input ramp | 16.6 mV | |
+| ramp | ss_cold, 3.6 V | largest abs(vd - vin/2), wake-up to the end | 35.7 mV | |
+| ramp | ss_cold, 3.6 V | stress_v | 2.27 V, in the gate driver (xls.xc2, 10.2 us) | |
 | powerdown | ff_hot | iin_ua | 7.08 uA | |
 
 The earlier keeper's figures are the main branch's own load run at tt and a hand
 run of the ramp deck at ff_hot with the same physical start and 1 ohm sensors in
-each block's vd connection. The stress_v of the whole decks is set by nodes inside the sequencer's standard cells (2.17 V in the
-ramp, 2.34 V in the load deck at tt), so the keeper's own worst device in the
-whole ramp deck was taken from a second run of the same deck whose stress check
-saw only the keeper's devices: KSTRESS.
+each block's vd connection. The stress_v of the whole decks is set outside the
+keeper: by nodes inside the sequencer's standard cells (2.17 V in the ramp at
+ff_hot, 2.34 V in the load deck at tt) and by a coupling capacitor of the gate
+driver's level shifter (2.27 V in the ramp at ss_cold). The keeper's own worst
+device in the whole ramp deck was taken from a second run of the same deck whose
+stress check saw only the keeper's devices: KSTRESS.
 
 ## Run-mode bias without the run pair
 
@@ -304,12 +308,15 @@ run at tt this took efficiency to 67 %. They now use 40 reference widths each.
 ## Stack nodes kicked past a rail
 
 A NAND whose lower input falls while its upper input is low leaves the stack node
-floating, and the falling gate pulls it below ground. In the detector's NAND
-(clk_sw low, runbias falling) the node reached -0.19 V, 2.04 V across the upper
-nfet at ff_hot. The enable (runbias, run) now drives the device next to the
-output and the clock or flag the device next to ground, in the detector and the
-run_stop NAND, and in the runbias gate's pfet stack pre_en drives the device
-next to vd.
+floating at ground, and the falling gate pulls it below ground. In the detector's
+NAND (clk_sw low, runbias falling) the node reached -0.19 V, 2.04 V across the
+upper nfet at ff_hot. There runbias now drives the device next to the output and
+the clock the device next to ground, and in the runbias gate's pfet stack pre_en
+drives the device next to vd. The same swap in the run_stop NAND (stopped next to
+the output) made it worse in the whole ramp deck, where run falls before stopped
+rises: 1.955 V across MNrsa at ff_hot (keeper-only stress, 11.13 us). That NAND
+keeps run next to the output, so its stack node sits near vd - Vth when run falls.
+KSTRESS2
 
 ## Trapezoidal ringing in the stress figure
 
