@@ -177,7 +177,11 @@ keeper: by nodes inside the sequencer's standard cells (2.17 V in the ramp at
 ff_hot, 2.34 V in the load deck at tt) and by a coupling capacitor of the gate
 driver's level shifter (2.27 V in the ramp at ss_cold). The keeper's own worst
 device in the whole ramp deck was taken from a second run of the same deck whose
-stress check saw only the keeper's devices: KSTRESS.
+stress check saw only the keeper's devices. At ss_cold it is the weak floor nfet,
+1.968 V from vin to vout at 12.1 us, the end of the 1 us in which the 4 mA load
+stays on after en falls. The strong floor carries only about 2.5 mA at that
+corner (see the open items), so vout sags past the stress window. At ff_hot see
+the run_stop NAND below.
 
 ## Run-mode bias without the run pair
 
@@ -330,7 +334,8 @@ block deck runs with reltol = 1e-4.
 
 - The strong floor sources 1.96 mA (ss_hot) to 11.8 mA (ff_cold) at
   vout = vin - 1.95 V with vin at 3.6 V, below the 6 mA budget at tt and at every
-  slow corner. Its nfet gets only the 0.15 V between vd and vout above the
+  slow corner. In the whole ramp deck at ss_cold this lets vout sag to 1.968 V
+  below vin while the load stays on after en falls, which fails the stress row. Its nfet gets only the 0.15 V between vd and vout above the
   reference's gate voltage. The earlier 12.3 mA at ss_hot was measured at 3.0 V,
   where vout is 0.45 V below vd. About three times the width of MNfs and MPsf, or
   a separate higher gate bias, would meet it. Neither has been tried.
