@@ -180,8 +180,8 @@ device in the whole ramp deck was taken from a second run of the same deck whose
 stress check saw only the keeper's devices. At ss_cold it is the weak floor nfet,
 1.968 V from vin to vout at 12.1 us, the end of the 1 us in which the 4 mA load
 stays on after en falls. The strong floor carries only about 2.5 mA at that
-corner (see the open items), so vout sags past the stress window. At ff_hot see
-the run_stop NAND below.
+corner (see the open items), so vout sags past the stress window. At ff_hot the
+same device reads 1.911 V (see the run_stop NAND below).
 
 ## Run-mode bias without the run pair
 
@@ -320,7 +320,9 @@ drives the device next to vd. The same swap in the run_stop NAND (stopped next t
 the output) made it worse in the whole ramp deck, where run falls before stopped
 rises: 1.955 V across MNrsa at ff_hot (keeper-only stress, 11.13 us). That NAND
 keeps run next to the output, so its stack node sits near vd - Vth when run falls.
-KSTRESS2
+With run next to the output, a hand run of the same deck at ff_hot with the
+committed keeper puts the keeper's worst device at the weak floor nfet, 1.911 V
+from vin to vout at 12.1 us.
 
 ## Trapezoidal ringing in the stress figure
 
