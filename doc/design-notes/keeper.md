@@ -63,7 +63,9 @@ corner's own supply. Logic inputs are driven through 1 kohm from vin/2 levels.
 Every deck ramps the supply from 0 V with gmin stepping off and source stepping
 for the first point.
 
-All block figures below come from runs on 2026-12-22. xf_hot_lowv differs from
+All block figures below come from runs on 2026-12-22, made before the last change
+to the run_stop NAND (its two nfet inputs swapped back), which none of these decks
+re-ran. xf_hot_lowv differs from
 ff_hot only in its supply, so the decks held at 3.6 V give it the same figures.
 
 keeper_ramp: vin rises from 0 to 3.6 V in 10 us with rst_n, en and run low and
@@ -154,8 +156,9 @@ deck. xf_passive was not run.
 ## Whole circuit
 
 Runs of `signoff sim signoff/lifcap.toml BENCH --corner CORNER --samples 0` on
-2026-12-22 with the keeper as committed here and the whole-circuit decks that
-start from a supply ramp. The ramp deck runs at 3.6 V.
+2026-12-22 with the whole-circuit decks that start from a supply ramp, and with the
+keeper as committed here except for the run_stop NAND's input order, which was
+swapped back afterwards. The ramp deck runs at 3.6 V.
 
 | Bench | Corner | Figure | Result | Earlier keeper |
 | --- | --- | --- | --- | --- |
