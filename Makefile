@@ -6,7 +6,7 @@ BUILD := build
 LEAVES := sc_stage recycle_switch taper_buffer noc_gen level_shifter keeper
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists sequencer test signoff main check clean
+.PHONY: all netlists sequencer test signoff main check crossings clean
 all: netlists sequencer
 
 netlists: $(NETLISTS)
@@ -36,6 +36,16 @@ check: all
 	@echo "== pending (signoff/pending)"
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
 	signoff run signoff/lifcap.toml
+
+# each block's shortest bench at the crossings of the specification's ranges;
+# outside CI, results recorded in doc/design-notes/crossings.md
+CROSSINGS := xs_cold xf_hot_lowv xs_passive xf_passive
+CROSSING_BENCHES := keeper_floor stage_ron driver_restore
+
+crossings: all
+	@status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	  signoff sim tb/blocks/blocks.toml $$bench --corner $$corner || status=1; \
+	done; done; exit $$status
 
 clean:
 	rm -rf $(BUILD)
