@@ -39,7 +39,7 @@ different circuits that happen to match:
 | lower domain, every edge | 4 |
 | lower deadtime (tsa, tsb) | 8 |
 | scr window | taps 3 to 5 of the lower chain |
-| upper deadtime (tla, tlb and four stages in gate_driver) | 14 |
+| upper deadtime (tla, tlb and six stages in gate_driver) | 16 |
 
 The replica latch has no bridge restore, because its nodes can follow their own
 drivers through 0.33 Mohm of res_xhigh_po. That sets it to clk_sw from power-up
@@ -80,3 +80,31 @@ more charge to vd than the lower domain used, the keeper sank 120 uA, vd rose to
 keeper sources. The 14-stage upper deadtime is 4.4 ns at ss_cold with vd 69 mV
 above vin/2 in that bench, so the margin to the quarter period is small there and
 vd must not rise further.
+
+## Close margin after the keeper's rework
+
+With the reworked keeper in place, vd sits near vin/2 in the nesting bench
+(-17 mV at tt) instead of 50 to 80 mV above it. The upper chain then runs faster
+and the lower one slower, and with 14 upper stages the close margin fell to
+0.06 ns at tt (open 0.70 ns). The upper deadtime was given two more chain stages
+(16), which leaves four stages on each side of the nesting by count:
+
+| Corner | Open (ns) | Close (ns) | Scr guard (ns) |
+| --- | --- | --- | --- |
+| tt | 0.71 | 0.26 | 0.52 |
+| ss_hot | 1.04 | 0.36 | 0.72 |
+| ss_cold | 1.12 | 0.12 | 0.79 |
+| ff_hot | 0.51 | 0.33 | 0.39 |
+| ff_cold | 0.48 | 0.28 | 0.36 |
+
+`signoff sim signoff/lifcap.toml nesting` at each corner, 2026-12-22, after the
+merge of the keeper, sequencer and gate-driver repairs. The close margin is still
+short of 0.3 ns at tt, ss_cold and ff_cold. The open side keeps more than it needs,
+because a lower edge moves with vd in both directions while the count on each side
+is the same, so the nesting still depends on the vd error. A shorter lower-path
+delay would trade the open margin at the fast corners for the close margin, and
+more upper stages would push the upper deadtime at ss_cold past the quarter
+period. nesting_close stays in signoff/pending with these figures. Attempts so
+far: the replica of the level shifter (first table), the 14-stage upper deadtime
+(0.06 ns at tt after the keeper's rework) and the 16-stage upper deadtime (this
+table).
