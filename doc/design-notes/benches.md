@@ -61,8 +61,9 @@ vin/2 and decayed slowly (0.09 V 1.4 us later), and vd followed it, so the load
 deck read a vd error of +72 mV at tt where the old operating-point start gave
 -7 mV (hand run of the load deck at tt with a 1 ns step cap). The string carries
 about 1 uA into 10 pF at na, nb and nm, so it needs microseconds to settle after a
-fast ramp. The figure is left as the circuit gives it; the 10 us ramp of the
-ramp deck is the power-up that the specification names.
+fast ramp. The keeper's string capacitor Cna now goes to nx instead of na, so the
+string's own charge at power-up puts nm at vin/2 (keeper note), and the load deck
+reads -10 mV at tt with the reworked keeper.
 
 ## False operating point in the load deck at ff_hot
 
@@ -74,11 +75,10 @@ voltage-dependent resistor model allows. Power good never rose, so ratio,
 efficiency and ripple were not measured at ff_hot. The other corners and the
 clockstop deck at ff_hot, which also starts with the load attached, converged to
 the physical point. A .nodeset on vd and vout was tried but its operating point
-did not finish in the time available; the rows stand in signoff/pending.
-The same run notes that the load and recycle decks reached their operating point
-only through ngspice's transient fallback at some corner, so a node may start
-unsettled there; their figures are taken after power good, hundreds of
-nanoseconds later.
+did not finish in the time available. The same run notes that the load and
+recycle decks reached their operating point only through ngspice's transient
+fallback at some corner. Both are gone with the start from the unpowered circuit
+(above), and the ls_u_run node itself is gone with the keeper's run shifter.
 
 ## Levers tried on the run time
 
