@@ -38,6 +38,8 @@ set cases {
         {value 2.00 device xc1 terminals c0-c1}
     resbody {{resbody.sp run.sp}}
         {value 1.80 device xr1 terminals r1-b}
+    resbody_high {{resbody_high.sp run.sp}}
+        {value 1.90 device xr1 terminals r1-b}
     hierarchy {{hierarchy.sp run.sp} {hier/cells.spice hier/cells.spice}
             {hier/leaf.spice hier/leaf.spice}}
         {value 1.80 device x2.xinner.xm1 terminals d-g}

@@ -16,3 +16,7 @@ rc c0 c1 1g
 ra r0 b 1g
 rb r1 b 1g
 .ends
+.subckt sky130_fd_pr__res_high_po r0 r1 b w=0.35 l=1 mult=1 m=1
+ra r0 b 1g
+rb r1 b 1g
+.ends
