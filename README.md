@@ -15,56 +15,69 @@ sequencer's standard cells also use the kit's pfet_01v8_hvt).
   +-----v------+  clk_sw  +---------------+     +--------------+     +--------------+
   | sequencer  |--------->| level_shifter |---->| noc_gen (hi) |---->| taper_buffer |--> S1,S2 of SC1,SC2
   | (vd..gnd)  |          +---------------+     +--------------+     +--------------+
-  |            |  clk_sw, recycle               +--------------+     +--------------+
-  |            |------------------------------->| noc_gen (lo) |---->| taper_buffer |--> S3,S4 of SC1,SC2, Scr
-  |            |  pre_en, run,  +----------+    +--------------+     +--------------+
-  |            |  clk_sw ------>|  keeper  |--> vd (series MIM pair), floor on vout
+  |            |  clk_sw, recycle  +---------+  +--------------+     +--------------+
+  |            |------------------>| replica |->| noc_gen (lo) |---->| taper_buffer |--> S3,S4 of SC1,SC2, Scr
+  |            |  pre_en, run,     +---------+  +--------------+     +--------------+
+  |            |  clk_sw ------>+----------+
+  |            |                |  keeper  |--> vd (series MIM pair), floor on vout
   |            |--> pgood       +----------+
   +------------+
 ```
 
+The lower domain takes its clock through a replica of the level shifter, so both
+domains see the same shifter delay and the deadtimes nest by counts of one delay
+stage.
+
 ## Results
 
-Worst figure of each row over its corners, from the whole sign-off run
-(`signoff run signoff/lifcap.toml` through `.ci/run` on a clean clone of commit
-f97dae5, whose circuit and benches this revision keeps unchanged), on the
-schematic: own leaf cells from xschem, the sequencer's standard cells from the
-kit's extracted layouts. Corners: tt (3.3 V, 27 C), ss_hot and ss_cold (3.0 V, 85 C
-and 0 C), ff_hot and ff_cold (3.6 V, 85 C and 0 C); stress rows at 3.6 V.
+Worst figure of each row over its corners, from the whole sign-off run of this
+revision (`signoff run signoff/lifcap.toml` through `.ci/run` on a clean clone of
+commit 788c5c4, 22 Dec 2026; the later commits change rows, pending and documents
+only), on the schematic: own leaf cells from xschem, the sequencer's standard
+cells from the kit's extracted layouts. No figure comes from an extracted core or
+from the model yet. Corners: tt (3.3 V, 27 C), ss_hot and ss_cold (3.0 V, 85 C
+and 0 C), ff_hot and ff_cold (3.6 V, 85 C and 0 C); the ramp, clockstop and
+pdsettle_stress rows run at 3.6 V.
 
 | Row | Limit | Figure (corner) | Bench | Status |
 | --- | --- | --- | --- | --- |
-| Vout/Vin at 4 mA | at least 0.44 | 0.465 (ss_hot) | load | met at four corners, not measured at ff_hot |
-| Efficiency at 4 mA | at least 65 % | 75.2 % (ff_cold) | load | met at four corners, not measured at ff_hot |
-| Output ripple at 4 mA | at most 30 mV | 11.9 mV (ss_cold) | load | met at four corners, not measured at ff_hot |
-| Efficiency at 4 mA, 8 mismatch samples | at least 65 % | 75.7 % (tt) | load | met |
-| Device stress, ramp to 3.6 V and run | at most 1.95 V | 2.53 V (ss_cold) | ramp | unmet |
-| Device stress, 8 mismatch samples | at most 1.95 V | 2.52 V (tt) | ramp | unmet |
-| Wake-up, en to settled within 3 % | at most 5 us | 0.66 us (ss_cold) | wakeup | met |
-| Vout/Vin after the sequenced start | at least 0.44 | 0.465 (ss_hot) | wakeup | met |
-| Vout after the sequenced start | 1.55 to 1.65 V | 1.571 V (tt) | wakeup | met |
-| Power-down input current | at most 20 uA | 9.6 uA (ff_hot) | powerdown | met |
-| No-load input power, 50 MHz | at most 3.5 mW | 1.76 mW (tt) | noload | met |
-| Efficiency at 4 mA, typical (stretch) | at least 75 % | 75.8 % (tt) | load | met |
-| Efficiency gain from Scr at 1 mA (stretch) | at least 2 points | 7.6 points (tt) | recycle | met |
-| Device stress, clock held 1 us (own row) | at most 1.95 V | 3.60 V (ss_cold) | clockstop | unmet |
-| Upper switches open before lower (own row) | at least 0.1 ns | 0.144 ns (ff_cold) | nesting | met |
-| Lower switches closed before upper (own row) | at least 0.1 ns | 0.133 ns (ss_cold) | nesting | met |
-| Scr inside the lower deadtime (own row) | at least 0.1 ns | 0.22 ns (ff_cold) | nesting | met |
-| Power-down current, clk stopped after en (own row) | at most 20 uA | 6.0 uA (ff_hot) | pdstop | met |
+| Vout/Vin at 4 mA | at least 0.44 | 0.471 (ss_cold) | load | met |
+| Efficiency at 4 mA | at least 65 % | 70.5 % (ff_hot) | load | met |
+| Output ripple at 4 mA | at most 30 mV | 13.9 mV (ss_cold) | load | met |
+| Efficiency at 4 mA, 8 mismatch samples | at least 65 % | 72.4 % (tt) | load | met |
+| Device stress, ramp to 3.6 V, wake-up and run | at most 1.95 V | 2.33 V (ss_hot) | ramp | unmet |
+| Device stress, 8 mismatch samples | at most 1.95 V | 2.28 V (tt) | ramp | unmet |
+| Wake-up, en to settled within 3 % | at most 5 us | 0.672 us (ss_cold) | wakeup | met |
+| Vout/Vin after the sequenced start | at least 0.44 | 0.471 (ss_cold) | wakeup | met |
+| Vout after the sequenced start | 1.55 to 1.65 V | 1.587 V (tt) | wakeup | met |
+| Power-down input current | at most 20 uA | 8.2 uA (ff_hot) | powerdown | met |
+| No-load input power, 50 MHz | at most 3.5 mW | 2.29 mW (tt) | noload | met |
+| Efficiency at 4 mA, typical (stretch) | at least 75 % | 72.6 % (tt) | load | missed |
+| Efficiency gain from Scr at 1 mA (stretch) | at least 2 points | 5.0 points (tt) | recycle | met |
+| Device stress at the corner's own supply (own row) | at most 1.95 V | 4.05 V (ff_hot) | load | unmet |
+| Device stress, clock held 1 us, en glitch, rst_n in a high half (own row) | at most 1.95 V | 4.05 V (ff_hot) | clockstop | unmet |
+| Device stress, long reset at rest, 0.3 uA leak (own row) | at most 1.95 V | 4.68 V (ff_hot) | pdsettle | unmet |
+| Upper switches open before lower (own row) | at least 0.3 ns | 0.48 ns (ff_cold) | nesting | met |
+| Lower switches closed before upper (own row) | at least 0.3 ns | 0.12 ns (ss_cold) | nesting | unmet |
+| Lower switches closed before upper, first margin (own row) | at least 0.1 ns | 0.12 ns (ss_cold) | nesting | met |
+| Scr inside the lower deadtime (own row) | at least 0.3 ns | 0.36 ns (ff_cold) | nesting | met |
+| Power-down current, clk stopped after en (own row) | at most 20 uA | 7.4 uA (ff_hot) | pdstop | met |
 
-Other figures of the same run: vd - vin/2 at 4 mA is -1.7 to -15.8 mV, the bottom
-plates stay between -0.073 V and vout + 0.09 V (ss_cold), and Scr never overlaps a switch
-(load). The model, the sequencer's own bench and flow, and the drawn core are not
+Other figures of the same run: vd - vin/2 at 4 mA is -18 to -32 mV, the bottom
+plates stay between -0.065 V and vout + 0.08 V, and Scr never overlaps a switch
+(load). The same margins read at the switch gates in the load deck, mismatch
+samples included, give a close margin of 0.02 ns at ss_cold and 0.19 to 0.27 ns
+at tt. The model, the sequencer's own rows and flow, and the drawn core are not
 built yet.
 
-The device-stress rows are unmet. In the ramp the worst device is the cascode of
-the keeper's run-bias level shifter (2.40 V at ff_hot, 2.53 V at ss_cold), and vd
-leaves vin/2 by up to 0.30 V as the run bias turns on; in clockstop it is a pfet of
-a sequencer standard cell, whose internal stack node is driven past the rails by gate
-coupling in the simulation. At ff_hot the load deck's operating point converged to a
-false solution in the keeper, so the load rows were not measured there. Every
-such row stands in signoff/pending with its reason.
+Every stress row is unmet, and the worst device is almost always a floating stack
+node inside a sequencer standard cell, which gate edges push past a rail. Part of
+that figure is the trapezoidal integration on such small nodes (gear integration
+gave 2.2 V where the default gave 3.0 V), and part is real charge coupling
+(doc/design-notes/sequencer.md). Besides those, the strong output floor gives 2 to
+4 mA against its 6 mA budget at 3.6 V at tt and the slow corners, so vin - vout
+reaches 1.99 V in the clock stop at ss_hot (doc/design-notes/keeper.md). Every
+such row stands in signoff/pending with its figure and reason.
 
 ## Use
 
@@ -80,31 +93,55 @@ measurement, the pending list and the whole sign-off:
 
     make check
 
-The project needs `signoff`, the project's sign-off command, with ngspice 45,
-xschem, Yosys (with read_slang) and tclsh 8.6 on the PATH and the sky130A kit
-under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
-pending list, `signoff/pending`, each with its reason.
+`.ci/run` installs the Debian packages it needs and then runs `make check`. The
+project needs `signoff`, the project's sign-off command, with ngspice 45, xschem,
+Yosys (with read_slang) and tclsh 8.6 on the PATH and the sky130A kit under
+`$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that every failure is on the pending list,
+`signoff/pending`, each with its reason.
 
-## Run times
+Outside CI, `make crossings` runs each block's shortest bench at the crossings of
+the specification's ranges (doc/design-notes/crossings.md), and
+`signoff sim tb/blocks/blocks.toml BENCH --corner CORNER` runs one block bench.
 
-Wall time of each run in the whole sign-off run above, one thread a run, eight runs
-sharing the machine. The plan's budgets were set before any circuit existed; the
-sequencer's 700 transistors dominate every whole-circuit deck.
+## Run time
 
-| Bench | Simulated | Runs | Mean run time | Longest | Plan's budget |
-| --- | --- | --- | --- | --- | --- |
-| load | 1.3 us | 13 | 4.9 min | 6.0 min | 2 min |
-| ramp | 12.3 us | 13 | 10.8 min | 12.1 min | 8 min |
-| wakeup | 1.25 us | 5 | 3.6 min | 4.6 min | 4 min |
-| clockstop | 2.2 us | 5 | 5.3 min | 5.5 min | 3 min |
-| powerdown | 4.5 us | 1 | 6.4 min | 6.4 min | 3 min |
-| noload | 1.3 us | 1 | 4.1 min | 4.1 min | 3 min |
-| recycle | 1.9 us | 1 | 6.3 min | 6.3 min | 3 min |
-| nesting | 0.5 us | 5 | 0.5 min | 0.5 min | 3 min |
-| pdstop | 10 us | 1 | 8.9 min | 8.9 min | 3 min |
+Every whole-circuit deck starts from the unpowered circuit and ramps the supply,
+so each run simulates about 1 us more than before. Times are the wall time of
+each run in the whole sign-off run above (run.sp written to run.log written),
+with eight runs sharing the 8-core machine of this revision (AMD EPYC, 8 cores, no
+hyperthreads), which is close to each run's CPU time.
 
-The whole sign-off run took 43 minutes on 8 cores, against the aim of 30 minutes.
+| Bench | Simulated | Runs | Mean run | Longest run | CPU-minutes | Plan's budget a run |
+| --- | --- | --- | --- | --- | --- | --- |
+| ramp | 12.3 us | 13 | 9.1 min | 10.2 min | 118.5 | 8 min |
+| load | 2.4 us | 13 | 7.0 min | 7.5 min | 90.8 | 2 min |
+| clockstop | 3.7 us | 5 | 10.5 min | 11.7 min | 52.7 | 3 min |
+| wakeup | 2.35 us | 5 | 5.6 min | 6.3 min | 28.1 | 4 min |
+| pdstop | 11.1 us | 1 | 11.5 min | 11.5 min | 11.5 | 3 min |
+| pdsettle | 400 us | 10 | 1.1 min | 1.2 min | 10.7 | 3 min |
+| recycle | 3.0 us | 1 | 10.2 min | 10.2 min | 10.2 | 3 min |
+| powerdown | 8.5 us | 1 | 8.6 min | 8.6 min | 8.6 | 3 min |
+| noload | 2.4 us | 1 | 7.7 min | 7.7 min | 7.7 | 3 min |
+| nesting | 1.7 us | 5 | 1.0 min | 1.1 min | 5.0 | 3 min |
+| planted deadtime slip (nesting) | 1.7 us | 5 | about 1 min | | about 5 | |
+| extracted core and layout checks (reserved) | | | | | about 10 | |
+| Whole sign-off | | 60 | | | about 349 | 240 on the slower machine |
+
+The whole sign-off took 55 minutes on this machine. On 2 cores it would take
+about 175 minutes, past CI's 120 minutes, and on the slower 8-core machine on
+which the first circuit's sign-off took two hours (about 2.4 times slower a run)
+it would take about 840 CPU-minutes against the plan's 240. The line for the drawn
+core is an estimate from a trial Magic extraction of a 12 x 24 array of 30 um
+cap_mim_m3_1 units, which took seconds, plus the core bench at five corners and
+KLayout's and Magic's DRC; it is not measured, because the core is not drawn yet.
+The run time stays in signoff/pending (ci_time).
+
+Levers tried so far (doc/design-notes/benches.md): the ramp deck lost its 1 ns
+step cap where nothing switches (13 % less, same figures, taken); the sequencer
+went from 723 to 588 transistors (about a quarter less time a run, taken); device
+bypass (`bypass=1`) was 30 % faster but gave 113 % efficiency, and a 1 ns cap with
+trtol=1 on the load deck was 60 % slower, so neither is used.
 
 ## Files
 
@@ -113,8 +150,8 @@ The whole sign-off run took 43 minutes on 8 cores, against the aim of 30 minutes
 | xschem/ | leaf cells: sc_stage, recycle_switch, taper_buffer, noc_gen, level_shifter, keeper |
 | spice/ | lifcap_core, gate_driver and the lifcap top level |
 | rtl/, synth/ | the sequencer in SystemVerilog, its Yosys script and the netlist writers |
-| tb/ | the benches (plain ngspice decks); tb/blocks holds the keeper's block decks |
+| tb/ | the whole-circuit benches (plain ngspice decks); tb/blocks holds the block benches and their configuration, tb/sequencer the sequencer's Icarus bench |
 | tools/ | the device-stress measurement |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | the stress measurement's tests and cases, and the planted fault |
-| doc/ | the design review table and the design notes |
+| doc/ | the design review and the design notes |
