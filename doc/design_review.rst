@@ -80,7 +80,7 @@ first circuit takes in.
        wire-load estimates and bench sources too.
      - breaks the stress row by definition
      - The measurement judges only instances of sky130_fd_pr primitives, with
-       their bodies. Wire loads are plain elements named Cw_.
+       their bodies. Wire loads are plain elements named ``Cw_``.
      - the stress measurement's own tests (a 3.6 V wire load ignored, a 2.0 V MIM
        flagged)
    * - R8
@@ -119,3 +119,438 @@ first circuit takes in.
        load deck places the extracted core in the whole circuit and holds ratio
        and efficiency to the same limits. Listed as pending.
      - pending (drawn core, extracted-core configuration)
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read again with block decks and whole-circuit runs. Each
+finding is its own table below, with the run or test that now covers it.
+
+F1. Level-shifter cascodes at turn-on
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 31 15
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The cascodes of the keeper's run-bias and strong-floor shifters (MNls2run,
+       MNls2strong) parked their drain at vin - 0.32 V while their source was
+       pulled to about 0.85 V: 2.27 V and 2.24 V on the keeper alone at ff_hot
+       and 3.6 V, 2.53 V in the whole ramp at ss_cold.
+     - breaks the stress rows
+     - The run shifter is gone (F3). The strong chain carries a 100 fF bootstrap
+       capacitor from the cascode's drain to its source, and the run chain 200
+       fF, so the drain follows the source. The first upper inverter after the
+       chain, which then overshot vin by 0.2 V at turn-on, got L = 0.5 um and 50
+       fF on its output. On the keeper alone the cascodes stay below 1.5 V and
+       the block decks below 1.91 V at every corner.
+     - keeper_ramp and keeper_powerdown (tb/blocks/blocks.toml), ramp
+
+F2. vd dip as the run bias turns on
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 31 15
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - vd fell 0.30 to 0.34 V below vin/2 in the whole ramp (ff_hot, ss_cold),
+       which alone puts about 2.14 V on every upper-domain device.
+     - breaks the stress rows
+     - Current sensors on each block's vd connection showed the cause: the
+       sequencer draws about 50 uA from vd whenever its clock runs outside steady
+       state (in reset once the clock starts, and through the old 2 us load
+       window after en fell), and only the idle followers carried it. The run
+       bias now also runs while pre_en is high, and the sequencer's clock gate is
+       closed in reset and power-down. In the whole ramp at ff_hot vd now stays
+       within 22 mV of vin/2 from wake-up to the end, and within 43 mV during the
+       input ramp.
+     - ramp (vd_error_mv, vd_error_run_mv), load (vd_error_mv)
+
+F3. Run-mode bias
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 31 15
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The run bias was about 22 transistors, two 1 Mohm resistors and a delay
+       stage switching 63 uA, missed its own 100 uA within 20 mV at 40 units, and
+       held both turn-on faults.
+     - degrades margin, holds F1 and F2
+     - The whole load deck was run with the run bias held off: vd_error_mv was
+       -57 to -82 mV and the worst point in the window -96 to -120 mV over the
+       five corners, so the run bias stays. Its level shifter, the ls_u node and
+       both 1 Mohm resistors are gone: a pfet mirror (95 times) of the switched
+       chain current feeds the run nfet follower's drain. The change of
+       architecture had its own review (below). The 100 uA step still moves vd by
+       31 to 84 mV, and stays listed with the stress rows.
+     - load with the run bias held off (keeper note), keeper_vdstep, load
+       (vd_error_mv)
+
+F4. False operating points
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 31 15
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Plain and transient operating points converged onto the res_xhigh_po
+       model's false branch (1553 V on ls_u_run in load at ff_hot, vd at 5.21 V
+       on the keeper alone), and every whole-circuit deck needed true gmin
+       stepping, which left standard-cell stack nodes at arbitrary voltages.
+     - voids rows at some corners, gives false stress
+     - Every whole-circuit deck now starts from the unpowered circuit (uic, every
+       source and node at 0 V) and ramps the supply in the transient, with
+       gminsteps=0 and optran 0 0 1 0 0 0 so that no rescued operating point can
+       pass. Source stepping at the full supply, a DC sweep of the supply and the
+       transient operating point were each tried first and failed (benches note).
+       The stress measurement fails a run whose nodes start outside -0.5 V to vin
+       + 0.5 V. The divider, the strong shifter's resistors and the detector
+       ramps are res_high_po; only the timer keeps res_xhigh_po, and it never
+       sees more than vd.
+     - every whole-circuit deck; the stress measurement's tests first_point,
+       first_point_high, first_point_low and first_point_norail
+
+F5. Sequencer stack nodes
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 31 15
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The worst stress in load was inside sequencer cells (2.33 V at tt, 3.04 V
+       at ff_cold), and 3.38 to 3.60 V in clockstop: floating stack nodes with
+       about 0.1 um2 of diffusion stepped past the rails when a gate edge coupled
+       into them.
+     - breaks the stress rows
+     - Not fixed. Synthesis now keeps cells with three or more pfets in series
+       out of the netlist (o32ai_1, nor3_1 and others), and the sequencer lost
+       its window counter (723 to 588 transistors), but stack nodes still pass
+       1.95 V in every cell with a series stack. Part of the figure is the
+       trapezoidal integration on such small nodes: method=gear gave 2.19 V
+       against 3.04 V in load at tt, and the sequencer alone still reached 2.10
+       to 2.26 V with gear. The clockstop case has the same cause, reached during
+       wake-up before the clock stops. The stress measurement now prints the time
+       of the worst point. Three attempts are in the sequencer note.
+     - load_stress, clockstop_stress, stress (pending)
+
+F6. Stress at the corner's own supply
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 31 15
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - In load at ss_cold and 3.0 V, Scr saw 2.04 V outside the measured window,
+       and no row judged stress at a corner's own supply.
+     - unjudged mode
+     - load_stress judges load.stress_v over the whole run (power-up in reset,
+       wake-up and steady state at 4 mA) at every corner's own supply, and
+       pdsettle_stress_own the input ramp and a long reset at it.
+     - load_stress, pdsettle_stress_own
+
+F7. Settled power-down
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 31 15
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Settled power-down was never judged for stress; vout's time constant on
+       the weak floor is near 90 us, so a short transient cannot show a failing
+       leak.
+     - unjudged mode
+     - An operating point by source stepping and a DC sweep of the supply both
+       failed on the whole circuit (benches note), so the pdsettle deck reaches
+       the settled state by a transient instead: the 10 us input ramp in reset
+       with the clock stopped, then 400 us at rest with a 0.3 uA leak on vout,
+       which needs no short steps and costs about one minute. The weak floor
+       carries 1.6 to 3.1 uA of leak at vin - vout = 1.90 V (keeper_floor), so
+       0.3 uA is the leak that the datasheet will allow.
+     - pdsettle_stress (3.6 V), pdsettle_stress_own
+
+F8. Strong floor held by reset
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 31 15
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - rst_n held low kept the strong floor on for good (1.79 mA at ff_hot and
+       3.6 V), because not (expired and rst_n) masked the timer.
+     - breaks the power-down current in use
+     - strong = (pre_en or (run and stopped)) and not expired. The timer gets 6.4
+       Mohm more in series while rst_n is low, so a 10 us input ramp in reset
+       stays strong (it ends 17.4 to 19.2 us in) and a long reset then settles to
+       the weak floor: the keeper draws 2.8 to 4.2 uA after a long reset.
+     - pdsettle (fails unless the strong floor is off at the end),
+       keeper_powerdown
+
+F9. Unexercised sequences
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 31 15
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - rst_n falling in a high half of clk_sw cut the half to any width; an en
+       glitch shorter than the synchroniser restarted the count and stepped fsw
+       back to 6.25 MHz; window_done was not cleared at power-up unless rst_n was
+       low.
+     - can move the lower switches without the upper ones, drops the rail under
+       load
+     - Reset clears clk_sw only while the gated clock is low, so a cut high half
+       lasts at least the high time of clk. en must be seen at two clock edges in
+       a row to start or to stop, and the counter stops at its last count, so a
+       glitch leaves the rate at 50 MHz. The window counter is gone; rst_n must
+       be low at power-up, and from any other state the logic reaches a safe
+       state within a few clock edges. The sequencer's own Icarus bench
+       (tb/sequencer) checks each sequence.
+     - clockstop (a 4 ns en glitch and rst_n 3 ns into a high half of clk_sw,
+       judged by clockstop_stress), ramp (en falling with the load attached)
+
+F10. Nesting by tuning
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 31 15
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The nesting held by tuning: margins of 0.13 to 0.14 ns against the plan's
+       0.3 ns, because the lower-path delay and the level shifter differed by
+       0.21/0.31 ns at tt and 0.37/0.55 ns at ss_cold.
+     - degrades margin
+     - The lower path starts from a replica of the level shifter in the lower
+       domain, and the nesting is set by counts of one chain stage: 4 stages of
+       lower-path delay, 8 of lower deadtime and 16 of upper deadtime. The
+       nesting deck drives clk_sw through sky130_fd_sc_hd__clkbuf_2 and the real
+       level shifter, and the rows are at 0.3 ns. The load deck prints the same
+       margins, so its mismatch samples report them. The close margin is still
+       0.12 to 0.28 ns at tt, ss_cold and ff_cold, because the nesting moves with
+       the vd error; it stays pending (noc_gen note).
+     - nesting (nesting_open, nesting_close, scr_guard, and the planted deadtime
+       slip), load (nest_open_ns, nest_close_ns, scr_guard_ns)
+
+F11. Level-shifter restore margin
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 31 15
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The DC restore beat the latch pull-up by only 1.27 times at ff_cold, and a
+       wrong latch took about 1.4 us to clear.
+     - degrades margin
+     - The restore resistor is 0.33 Mohm: the ratio is 3.6 to 4.8 at the five
+       corners and 3.4 to 6.3 at the crossings, and a wrong latch clears in 0.12
+       to 0.20 us.
+     - driver_restore (tb/blocks/blocks.toml), crossings
+
+F12. Switch resistance against the comments
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 31 15
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1 to S4 measured 16.2, 9.3, 17.2 and 9.6 ohm at tt against comments of 14
+       and 8, Rout was about 19 ohm against 16, and Scr was 134 ohm at tt (264
+       ohm at ss_hot) against a comment of 30, with a time constant as long as
+       its window.
+     - degrades margin
+     - A block bench measures each switch at its own gate drive. S1 and S3 are
+       480/0.18 um, S2 and S4 190 um, Scr 400 um with a three-stage driver: 10.0,
+       4.8, 10.7, 5.0 and 26 ohm at tt, Rfsl 10.5 ohm at tt and 16.1 ohm at
+       ss_hot. Every comment was checked against its value. The wider gates cost
+       efficiency at tt (72.9 % against 75.8 %), so the 75 % stretch row is no
+       longer met; Scr at ss_cold is still 181 ohm.
+     - stage_ron (tb/blocks/blocks.toml), load
+
+F13. Load current
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 31 15
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The load resistor was sized from vdd/2 - 70 mV, so the load rows drew 3.90
+       mA at the ss corners.
+     - rows judged below their condition
+     - The resistor is sized from vdd/2 - 120 mV in every deck that applies the 4
+       mA load, and the load deck fails when the load current is below 4.0 mA.
+     - load (iout_ma and its check), wakeup, clockstop, pdstop
+
+F14. Stress tests that pass a tool skipping standard cells
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 31 15
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A copy of the stress measurement that skipped every sky130_fd_sc cell
+       passed the tests, because the kit case checked only the figure's range.
+     - a measurement fault would pass
+     - The kit case checks the number of primitives (6) and that the worst device
+       lies inside the standard cell. A copy that skips standard cells fails it
+       (tried by hand on a patched copy).
+     - the stress measurement's tests (kit)
+
+F15. Block decks per corner
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 31 15
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - tb/blocks held one copy of each keeper deck per corner with the kit's path
+       written out.
+     - maintenance
+     - One deck per block test, listed in tb/blocks/blocks.toml with the five
+       corners and four crossing corners, run with signoff sim at any corner.
+     - tb/blocks/blocks.toml, make crossings
+
+F16. CPU time
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 31 15
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A whole sign-off took 43 minutes on 8 cores (about 277 CPU-minutes), and
+       would not finish within CI's 120 minutes on 2 cores.
+     - CI cannot land on a 2-core machine
+     - Not met. The deck start from the unpowered circuit added about 1 us to
+       every run, and new rows added stress runs, so the whole sign-off took 349
+       CPU-minutes on the 8-core machine of this revision (55 minutes). Levers
+       tried and recorded: the ramp without its 1 ns cap where nothing switches
+       (13 % less, taken), a sequencer of 588 instead of 723 transistors (taken),
+       device bypass (wrong currents, rejected) and a 1 ns cap with trtol=1 on
+       the load deck (60 % slower, rejected). Listed in signoff/pending
+       (ci_time).
+     - README (Run time), benches note (levers tried)
+
+Review of the keeper and sequencer rework
+-----------------------------------------
+
+The rework of F2, F3, F8 and F9 changed the plan's keeper and sequencer: a
+mirror-fed run bias, bootstrapped cascodes, res_high_po resistors, a timer that
+ends the strong floor in reset, and a sequencer without its window counter. A
+reviewer who got only the specification, the plan and a description of the
+change worked cases through it by hand, with single-device checks of the kit's
+models, and found the faults below. The cases that did not fail (the run chain's
+headroom at ss_cold, off-state leakage, the timer through the 10 us ramp, the en
+filter and the reset of clk_sw among them) are not repeated here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 14 31 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - K1
+     - The run chain's mirror loads its cascode's drain with about 96 gate
+       units, so a 100 fF bootstrap would leave the cascode at 2.0 to 2.3 V for
+       up to 150 ns at a wake-up from power-down at 3.6 V (hand calculation
+       with assumed unit sizes).
+     - breaks the stress rows if it holds
+     - Not reproduced: the run chain carries 200 fF, and the keeper's block
+       decks, which simulate the mirror's real gate load, keep both cascodes
+       below 1.5 V at the nine corners of tb/blocks/blocks.toml.
+     - keeper_ramp, keeper_powerdown, ramp and the stress rows
+   * - K2
+     - The divider moved to res_high_po, while the specification names a
+       res_xhigh_po divider for the keeper's bias.
+     - breaks a requirement of the specification
+     - Open: the divider is to return to res_xhigh_po, sized for the same
+       current, now that every deck starts from the unpowered circuit and the
+       false branch cannot be reached. Listed in signoff/pending
+       (keeper_divider).
+     - pending
+   * - K3
+     - The plan's stress rule names only res_xhigh_po among the resistors, so
+       resistors moved to res_high_po would drop out of the check, and a pull-
+       up over the substrate could hold 3.6 V to its body unseen.
+     - a violation could pass unseen
+     - The measurement judges every sky130_fd_pr primitive, res_high_po
+       included, with its body terminal as the schematic connects it. A test
+       case with a res_high_po body now checks this.
+     - the stress measurement's tests (resbody_high)
+   * - K4
+     - The mirror node is slow (about 250 ns to turn on, microseconds to turn
+       off), while the run pair's sink switches within 40 ns, so the sink can
+       pull vd down for about 250 ns at wake-up and the mirror can push charge
+       into vd after turn-off.
+     - degrades margin
+     - Not changed yet. The whole ramp at ff_hot keeps vd within 22 mV of vin/2
+       from wake-up to the end (keeper note), and the ramp deck prints
+       vd_error_run_mv at every corner.
+     - ramp (vd_error_run_mv), stress rows
+   * - K5
+     - The run pair can source at most its mirror current (60 to 90 uA), so 100
+       uA drawn from vd moves it by far more than 20 mV in the sourcing
+       direction.
+     - breaks the plan's keeper budget
+     - Confirmed by keeper_vdstep (43 to 84 mV sourced, 31 to 56 mV sunk). The
+       domains are balanced within a few microamperes by the dummy load, so the
+       whole-circuit vd error stays small; the budget miss is recorded in the
+       keeper note.
+     - keeper_vdstep, load and ramp (vd_error_mv)
+   * - K6
+     - 1 Mohm of res_high_po carries about 142 fF against 19 fF for
+       res_xhigh_po, which slows the strong floor's shifter by about 15 ns,
+       about 24 mV of vout sag in a clock stop at 4 mA.
+     - degrades margin
+     - Not changed yet; the clockstop deck prints the headroom to 1.95 V and
+       clockstop_stress judges it.
+     - clockstop (headroom_v, clockstop_stress)
