@@ -483,7 +483,7 @@ Review of the keeper and sequencer rework
 The rework of F2, F3, F8 and F9 changed the plan's keeper and sequencer: a
 mirror-fed run bias, bootstrapped cascodes, res_high_po resistors, a timer that
 ends the strong floor in reset, and a sequencer without its window counter. A
-reviewer who got only the specification, the plan and a description of the
+review that had only the specification, the plan and a description of the
 change worked cases through it by hand, with single-device checks of the kit's
 models, and found the faults below. The cases that did not fail (the run chain's
 headroom at ss_cold, off-state leakage, the timer through the 10 us ramp, the en
