@@ -487,7 +487,9 @@ review that had only the specification, the plan and a description of the
 change worked cases through it by hand, with single-device checks of the kit's
 models, and found the faults below. The cases that did not fail (the run chain's
 headroom at ss_cold, off-state leakage, the timer through the 10 us ramp, the en
-filter and the reset of clk_sw among them) are not repeated here.
+filter and the reset of clk_sw among them) are not repeated here. The review
+was held after the rework had been built and simulated, not before it, so its
+open findings are to be taken up by the next change to the keeper.
 
 .. list-table::
    :header-rows: 1
