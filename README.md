@@ -32,8 +32,8 @@ stage.
 
 Worst figure of each row over its corners, from the whole sign-off run of this
 revision (`signoff run signoff/lifcap.toml` through `.ci/run` on a clean clone of
-commit 788c5c4, 22 Dec 2026; the later commits change rows, pending and documents
-only), on the schematic: own leaf cells from xschem, the sequencer's standard
+commit 12dcce4, 22 Dec 2026, SIGNOFF OPEN; the run of commit 788c5c4 before it gave
+the same figures; later commits change documents only), on the schematic: own leaf cells from xschem, the sequencer's standard
 cells from the kit's extracted layouts. No figure comes from an extracted core or
 from the model yet. Corners: tt (3.3 V, 27 C), ss_hot and ss_cold (3.0 V, 85 C
 and 0 C), ff_hot and ff_cold (3.6 V, 85 C and 0 C); the ramp, clockstop and
@@ -108,7 +108,7 @@ the specification's ranges (doc/design-notes/crossings.md), and
 
 Every whole-circuit deck starts from the unpowered circuit and ramps the supply,
 so each run simulates about 1 us more than before. Times are the wall time of
-each run in the whole sign-off run above (run.sp written to run.log written),
+each run in a whole sign-off run (run.sp written to run.log written),
 with eight runs sharing the 8-core machine of this revision (AMD EPYC, 8 cores, no
 hyperthreads), which is close to each run's CPU time.
 
@@ -128,7 +128,9 @@ hyperthreads), which is close to each run's CPU time.
 | extracted core and layout checks (reserved) | | | | | about 10 | |
 | Whole sign-off | | 60 | | | about 349 | 240 on the slower machine |
 
-The whole sign-off took 55 minutes on this machine. On 2 cores it would take
+The table is from the run of commit 788c5c4; the run of commit 12dcce4 took 348
+CPU-minutes and 51 minutes (3063 s for all of `.ci/run`). The whole sign-off took
+55 minutes on this machine. On 2 cores it would take
 about 175 minutes, past CI's 120 minutes, and on the slower 8-core machine on
 which the first circuit's sign-off took two hours (about 2.4 times slower a run)
 it would take about 840 CPU-minutes against the plan's 240. The line for the drawn
