@@ -1,7 +1,9 @@
 lifcap nesting: deadtimes at the switch gates, gate driver, core and keeper with clk_sw from a standard cell
 .include $ROOT/spice/gate_driver.spice
 .include $ROOT/spice/lifcap_core.spice
-.options num_threads=1 klu gminsteps=0
+* the plain trapezoidal rule rings on the small stack nodes inside the standard
+* cells; xmu below 0.5 damps it
+.options num_threads=1 klu gminsteps=0 xmu=0.4
 
 .param vlogic={vdd/2}
 .param vexp={vdd/2-0.07}

@@ -4,7 +4,9 @@ lifcap pdsettle: long reset with the clock stopped and the largest allowed leak 
 .include $ROOT/spice/gate_driver.spice
 .include $ROOT/spice/lifcap_core.spice
 .include $ROOT/build/sequencer/lifcap_sequencer.spice
-.options num_threads=1 klu gminsteps=0
+* the plain trapezoidal rule rings on the small stack nodes inside the standard
+* cells; xmu below 0.5 damps it
+.options num_threads=1 klu gminsteps=0 xmu=0.4
 
 * vout's time constant on the weak floor is near 90 us, so the run lasts
 * 400 us; nothing switches after the ramp, so the step cap is 100 ns

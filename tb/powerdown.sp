@@ -4,7 +4,9 @@ lifcap powerdown: en low, clock running, settled; input current averaged over a 
 .include $ROOT/spice/gate_driver.spice
 .include $ROOT/spice/lifcap_core.spice
 .include $ROOT/build/sequencer/lifcap_sequencer.spice
-.options num_threads=1 klu trtol=1 gminsteps=0
+* the plain trapezoidal rule rings on the small stack nodes inside the standard
+* cells; xmu below 0.5 damps it
+.options num_threads=1 klu trtol=1 gminsteps=0 xmu=0.4
 
 .param vlogic={vdd/2}
 

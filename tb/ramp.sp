@@ -4,7 +4,9 @@ lifcap ramp: input ramp in reset, power-down, wake-up, steady state, en falling 
 .include $ROOT/spice/gate_driver.spice
 .include $ROOT/spice/lifcap_core.spice
 .include $ROOT/build/sequencer/lifcap_sequencer.spice
-.options num_threads=1 klu trtol=1 gminsteps=0
+* the plain trapezoidal rule rings on the small stack nodes inside the standard
+* cells; xmu below 0.5 damps it
+.options num_threads=1 klu trtol=1 gminsteps=0 xmu=0.4
 
 .param vlogic={vdd/2}
 .param rl={(vdd/2-0.07)/4m}

@@ -91,3 +91,26 @@ machine of this revision, most of them with other runs sharing it.
 | `bypass=1` | load | 3.0 against 4.3 CPU-minutes, but efficiency 113 % and ratio 0.23: the device bypass gives wrong currents here, so it is not used |
 | 1 ns cap with trtol=1 instead of 200 ps | load | 11.2 against 7.1 CPU-minutes, equal figures (efficiency 75.93 against 75.89 %, vd error 72.7 against 72.5 mV): trtol=1 costs more steps on the edges than the 200 ps cap costs between them |
 | ramp without its 1 ns cap (20 ns), trtol=1 kept | ramp | 13.6 against 15.6 CPU-minutes, power good at the same 0.661 us, stress 2.44 against 2.45 V: taken |
+
+## Trapezoidal ringing on stack nodes
+
+ngspice's default trapezoidal rule does not damp a node whose capacitance is a
+few tenths of a femtofarad, and the floating stack nodes inside the sequencer's
+standard cells rang far beyond the rails after a gate edge (2.59 V for 9 ns in a
+nand2b_1, see the sequencer note). Gear integration removed the ringing but cost
+about 70 % more time. `xmu`, ngspice's damping factor for the trapezoidal rule
+(0.5 is the plain rule), removes it at no cost, so every whole-circuit deck sets
+`xmu=0.4`. Runs of `signoff sim` with and without it on 2026-12-22:
+
+| Deck | Corner | Figure | xmu = 0.5 | xmu = 0.4 |
+| --- | --- | --- | --- | --- |
+| load | tt | stress_v | 2.769 V (nfet stack node of x_63_, 1.27 us) | 2.148 V (x_53_, 1.35 us) |
+| load | tt | efficiency_pct | 72.58 % | 72.34 % |
+| load | tt | ratio, ripple_mv | 0.4812, 10.58 mV | 0.4812, 10.50 mV |
+| load | tt | power good | 1.8212 us | 1.8212 us |
+| load | tt | CPU time | 226 s | 222 s |
+| ramp | tt, 3.6 V | stress_v | not run | 2.243 V (x_53_, 10.56 us) |
+| pdsettle | ss_cold, 3.6 V | result | stopped, time step too small in the level shifter | ran, stress_v 2.160 V at the keeper's xmnrsa |
+
+The stress that remains inside the standard cells is the charge coupling of
+the sequencer note, not the integration rule.
