@@ -289,6 +289,12 @@ F7. Settled power-down
        carries 1.6 to 3.1 uA of leak at vin - vout = 1.90 V (keeper_floor), so
        0.3 uA is the leak that the datasheet will allow.
      - pdsettle_stress (3.6 V), pdsettle_stress_own
+   * - A load left on vout past the keeper's window draws from vin through
+       SC2's S1 and S2, and the power-down row fails.
+     - breaks powerdown
+     - The README asks for the load off within 3.97 us of en falling and at
+       most 0.3 uA after.
+     - documents only
 
 F8. Strong floor held by reset
 

@@ -55,7 +55,7 @@ pdsettle_stress rows run at 3.6 V.
 | Wake-up, en to settled within 3 % | at most 5 us | 0.672 us (ss_cold) | wakeup | met |
 | Vout/Vin after the sequenced start | at least 0.44 | 0.474 (ss_hot) | wakeup | met |
 | Vout after the sequenced start | 1.55 to 1.65 V | 1.594 V (tt) | wakeup | met |
-| Power-down input current | at most 20 uA | 7.9 uA (ff_hot) | powerdown | met |
+| Power-down input current, load disconnected (2 nF alone on vout), 5.9 to 7.4 us after reset | at most 20 uA | 7.9 uA (ff_hot) | powerdown | met |
 | No-load input power, 50 MHz | at most 3.5 mW | 2.31 mW (tt) | noload | met |
 | Efficiency at 4 mA, typical (stretch) | at least 75 % | 72.5 % (tt) | load | missed |
 | Efficiency gain from Scr at 1 mA (stretch) | at least 2 points | 4.1 points (tt) | recycle | met |
@@ -72,7 +72,15 @@ pdsettle_stress rows run at 3.6 V.
 | Lower switches closed before upper (own row) | at least 0.3 ns | -0.12 ns (ss_cold) | nesting | unmet |
 | Lower switches closed before upper, first margin (own row) | at least 0.1 ns | -0.12 ns (ss_cold) | nesting | unmet |
 | Scr inside the lower deadtime (own row) | at least 0.3 ns | 0.33 ns (ff_cold) | nesting | met |
-| Power-down current, clk stopped after en (own row) | at most 20 uA | 7.0 uA (ff_hot) | pdstop | met |
+| Power-down current, clk stopped 100 ns after en falls, load removed 1 us after en (own row) | at most 20 uA | 7.0 uA (ff_hot) | pdstop | met |
+
+The load may be connected to vout from the rising edge of en. After en falls it
+must be disconnected within the keeper's window, which ends when the keeper's
+timer weakens the output floor, 3.97 us after en at the shortest (ff_cold in the
+keeper_clock block bench, doc/design-notes/keeper.md). From then on at most
+0.3 uA may flow out of vout. A load left on vout in power-down fails the
+power-down row, because the weak floor cannot hold vout and the second stage
+then feeds the load from vin through its S1 and S2.
 
 The model and its rows, the sequencer's bench around the model and the
 datasheet are not built yet.
