@@ -106,9 +106,9 @@ let m5 = vecmin(lo_open2) - vecmax(up_open2)
 let m6 = vecmin(up_close2) - vecmax(lo_close2)
 let m7 = r1 - vecmax(lo_open2)
 let m8 = vecmin(lo_close2) - r2
-compose mo values $&m1 $&m5
-compose mc values $&m2 $&m6
-compose ms values $&m3 $&m4 $&m7 $&m8
+compose mo values ($&m1) ($&m5)
+compose mc values ($&m2) ($&m6)
+compose ms values ($&m3) ($&m4) ($&m7) ($&m8)
 let nest_open_ns = 1e9*vecmin(mo)
 let nest_close_ns = 1e9*vecmin(mc)
 let scr_guard_ns = 1e9*vecmin(ms)

@@ -34,7 +34,9 @@ xcore vin vout 0 vd pa_hi pb_hi na_hi nb_hi pa_lo pb_lo na_lo nb_lo scr recycle 
 cload vout 0 2n
 rload vout 0 {rl}
 
-.tran 200p 1.7u
+* the run starts from the unpowered circuit (uic, every node at 0 V); an
+* operating point by source stepping at zero supplies can fail
+.tran 200p 1.7u uic
 .control
 optran 0 0 1 0 0 0
 save vin vd vout clk_sw xcore.xscr_g xcore.bot1 xcore.bot2
@@ -89,9 +91,9 @@ let m5 = vecmin(lo_open2) - vecmax(up_open2)
 let m6 = vecmin(up_close2) - vecmax(lo_close2)
 let m7 = r1 - vecmax(lo_open2)
 let m8 = vecmin(lo_close2) - r2
-compose mo values $&m1 $&m5
-compose mc values $&m2 $&m6
-compose ms values $&m3 $&m4 $&m7 $&m8
+compose mo values ($&m1) ($&m5)
+compose mc values ($&m2) ($&m6)
+compose ms values ($&m3) ($&m4) ($&m7) ($&m8)
 let nest_open_ns = 1e9*vecmin(mo)
 let nest_close_ns = 1e9*vecmin(mc)
 let scr_guard_ns = 1e9*vecmin(ms)
@@ -100,7 +102,7 @@ let lower_dead_ns = 1e9*(vecmin(lo_close) - vecmax(lo_open))
 let scr_width_ns = 1e9*(s2 - s1)
 meas tran b1 min xcore.bot1 from=1.6u to=1.68u
 meas tran b2 min xcore.bot2 from=1.6u to=1.68u
-compose bm values $&b1 $&b2
+compose bm values ($&b1) ($&b2)
 let bot_min_v = vecmin(bm)
 echo "nest_open_ns = $&nest_open_ns"
 echo "nest_close_ns = $&nest_close_ns"

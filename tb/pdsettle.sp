@@ -5,7 +5,11 @@ lifcap pdsettle: long reset with the clock stopped and the largest allowed leak 
 .include $ROOT/build/sequencer/lifcap_sequencer.spice
 * the plain trapezoidal rule rings on the small stack nodes inside the standard
 * cells; xmu below 0.5 damps it
-.options num_threads=1 klu gminsteps=0 xmu=0.4
+* trtol=1 and reltol=1e-4: at the defaults the level shifter's res_xhigh_po
+* left its physical branch during the ramp on some machines, and the end of the
+* strong floor left spikes of up to 3.7 V on the sequencer's stack nodes that a
+* 20 ns step cap removes as well
+.options num_threads=1 klu trtol=1 reltol=1e-4 gminsteps=0 xmu=0.4
 
 * vout's time constant on the weak floor is near 90 us, so the run lasts
 * 400 us; nothing switches after the ramp, so the step cap is 100 ns

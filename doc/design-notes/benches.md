@@ -114,3 +114,35 @@ about 70 % more time. `xmu`, ngspice's damping factor for the trapezoidal rule
 
 The stress that remains inside the standard cells is the charge coupling of
 the sequencer note, not the integration rule.
+
+## Negative margins merged by compose
+
+`compose NAME values $&a $&b` reads a negative second value as a subtraction
+from the first, so `compose m values 5e-10 -1e-10 3e-10` holds two elements,
+4e-10 and 3e-10, and vecmin returns 3e-10. The nesting and load decks took their
+smallest open, close and Scr margins this way, and the nesting deck its lowest
+bottom-plate voltage, so a negative margin in the second place read as a smaller
+positive one. A sample of the deadtime deck with deadtimes of -0.165 and
+-0.109 ns reported -0.109 ns. Every value in those lines is now in parentheses,
+which ngspice keeps as a separate element.
+
+## Operating point at zero supplies
+
+The nesting deck was the only whole-circuit deck that solved an operating point
+at time zero, by source stepping with every source at 0 V. That failed on one of
+16 mismatch samples of the deadtime deck at ss_cold and, with the skewed upper
+feedback stages in the gate driver, on the nesting deck at ff_cold. Both decks
+start from the unpowered circuit with uic, as the others do.
+
+## pdsettle on another machine
+
+On the machine of 2026-12-23 the pdsettle deck with its 100 ns step cap, xmu=0.4
+and default tolerances stopped with 'Timestep too small' at two or three of its
+ten runs, each during the ramp with a res_xhigh_po of the level shifter's restore
+(xrw1 or xrw3) driven past its physical branch, and several runs that finished
+read spikes of 2.2 to 3.7 V on sequencer stack nodes at the end of the strong
+floor (17 to 19 us). The revision before the skewed feedback stages did the same
+at other corners. Hand runs of the ff_cold run at its own supply gave 3.72 V with
+trtol=1 alone, and 1.945 V with trtol=1 and a 20 ns cap or with trtol=1 and
+reltol=1e-4, the latter in 104 s against 241 s. The deck now sets trtol=1 and
+reltol=1e-4.
