@@ -367,6 +367,11 @@ F10. Nesting by tuning
        the vd error; it stays pending (noc_gen note).
      - nesting (nesting_open, nesting_close, scr_guard, and the planted deadtime
        slip), load (nest_open_ns, nest_close_ns, scr_guard_ns)
+   * - At ss_cold the upper feedback crossed 16 plain stages after a 16-stage
+       deadtime, so with vd at vin/2 + 20 mV S2a and S1b fired 0.47 ns runts.
+     - overlap
+     - Eight skewed feedback stages, 1.10 ns of margin.
+     - deadtime (upper_deadtime, upper_deadtime_mismatch)
 
 F11. Level-shifter restore margin
 

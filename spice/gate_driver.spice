@@ -3,33 +3,47 @@
 
 * upper path
 xls clk_sw clk_hi clk_hib vin vd gnd level_shifter
-* upper deadtime: the 10-stage tap and six more chain stages, 16 in all, so the
-* lower deadtime (8) and the lower path's delay (4) leave 4 stages on each side
+* upper deadtime: the 8-stage taps and eight skewed stages, 16 in all, so the
+* lower deadtime (8) and the lower path's delay (4) leave 4 stages on each side.
+* The feedback must show a phase on before the clock ends it, and at ss_cold the
+* shorter upper phase lasts little more than two deadtimes. Each skewed stage
+* keeps the chain's L = 0.45 um device for the edge that ends a phase and takes
+* an L = 0.15 um device for the edge that starts it, so that edge arrives within
+* a few gate delays. At 1.8/0.9 um the slow edge is no shorter than a chain
+* stage's at any corner
 xnoc_hi clk_hi pa_hi pb_hi na_hi nb_hi scr_hi fa_hi fb_hi tsa_hi tla_hi tsb_hi tlb_hi vin vd vin vd noc_gen
-xua1n ua1 tlb_hi vd vd sky130_fd_pr__nfet_01v8 L=0.45 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xua1p ua1 tlb_hi vin vin sky130_fd_pr__pfet_01v8 L=0.45 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xua2n ua2 ua1 vd vd sky130_fd_pr__nfet_01v8 L=0.45 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xua1n ua1 tsb_hi vd vd sky130_fd_pr__nfet_01v8 L=0.45 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xua1p ua1 tsb_hi vin vin sky130_fd_pr__pfet_01v8 L=0.15 W=1.8 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xua2n ua2 ua1 vd vd sky130_fd_pr__nfet_01v8 L=0.15 W=0.9 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xua2p ua2 ua1 vin vin sky130_fd_pr__pfet_01v8 L=0.45 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xua3n ua3 ua2 vd vd sky130_fd_pr__nfet_01v8 L=0.45 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xua3p ua3 ua2 vin vin sky130_fd_pr__pfet_01v8 L=0.45 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xua4n ua4 ua3 vd vd sky130_fd_pr__nfet_01v8 L=0.45 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xua3p ua3 ua2 vin vin sky130_fd_pr__pfet_01v8 L=0.15 W=1.8 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xua4n ua4 ua3 vd vd sky130_fd_pr__nfet_01v8 L=0.15 W=0.9 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xua4p ua4 ua3 vin vin sky130_fd_pr__pfet_01v8 L=0.45 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xua5n ua5 ua4 vd vd sky130_fd_pr__nfet_01v8 L=0.45 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xua5p ua5 ua4 vin vin sky130_fd_pr__pfet_01v8 L=0.45 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xua6n fa_hi ua5 vd vd sky130_fd_pr__nfet_01v8 L=0.45 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xua6p fa_hi ua5 vin vin sky130_fd_pr__pfet_01v8 L=0.45 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xub1n ub1 tla_hi vd vd sky130_fd_pr__nfet_01v8 L=0.45 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xub1p ub1 tla_hi vin vin sky130_fd_pr__pfet_01v8 L=0.45 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xub2n ub2 ub1 vd vd sky130_fd_pr__nfet_01v8 L=0.45 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xua5p ua5 ua4 vin vin sky130_fd_pr__pfet_01v8 L=0.15 W=1.8 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xua6n ua6 ua5 vd vd sky130_fd_pr__nfet_01v8 L=0.15 W=0.9 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xua6p ua6 ua5 vin vin sky130_fd_pr__pfet_01v8 L=0.45 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xua7n ua7 ua6 vd vd sky130_fd_pr__nfet_01v8 L=0.45 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xua7p ua7 ua6 vin vin sky130_fd_pr__pfet_01v8 L=0.15 W=1.8 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xua8n fa_hi ua7 vd vd sky130_fd_pr__nfet_01v8 L=0.15 W=0.9 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xua8p fa_hi ua7 vin vin sky130_fd_pr__pfet_01v8 L=0.45 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xub1n ub1 tsa_hi vd vd sky130_fd_pr__nfet_01v8 L=0.45 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xub1p ub1 tsa_hi vin vin sky130_fd_pr__pfet_01v8 L=0.15 W=1.8 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xub2n ub2 ub1 vd vd sky130_fd_pr__nfet_01v8 L=0.15 W=0.9 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xub2p ub2 ub1 vin vin sky130_fd_pr__pfet_01v8 L=0.45 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xub3n ub3 ub2 vd vd sky130_fd_pr__nfet_01v8 L=0.45 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xub3p ub3 ub2 vin vin sky130_fd_pr__pfet_01v8 L=0.45 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xub4n ub4 ub3 vd vd sky130_fd_pr__nfet_01v8 L=0.45 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xub3p ub3 ub2 vin vin sky130_fd_pr__pfet_01v8 L=0.15 W=1.8 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xub4n ub4 ub3 vd vd sky130_fd_pr__nfet_01v8 L=0.15 W=0.9 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xub4p ub4 ub3 vin vin sky130_fd_pr__pfet_01v8 L=0.45 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xub5n ub5 ub4 vd vd sky130_fd_pr__nfet_01v8 L=0.45 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xub5p ub5 ub4 vin vin sky130_fd_pr__pfet_01v8 L=0.45 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xub6n fb_hi ub5 vd vd sky130_fd_pr__nfet_01v8 L=0.45 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xub6p fb_hi ub5 vin vin sky130_fd_pr__pfet_01v8 L=0.45 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xub5p ub5 ub4 vin vin sky130_fd_pr__pfet_01v8 L=0.15 W=1.8 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xub6n ub6 ub5 vd vd sky130_fd_pr__nfet_01v8 L=0.15 W=0.9 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xub6p ub6 ub5 vin vin sky130_fd_pr__pfet_01v8 L=0.45 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xub7n ub7 ub6 vd vd sky130_fd_pr__nfet_01v8 L=0.45 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xub7p ub7 ub6 vin vin sky130_fd_pr__pfet_01v8 L=0.15 W=1.8 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xub8n fb_hi ub7 vd vd sky130_fd_pr__nfet_01v8 L=0.15 W=0.9 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xub8p fb_hi ub7 vin vin sky130_fd_pr__pfet_01v8 L=0.45 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * lower path replica
 * the level shifter's own devices, built in the lower domain, give the lower

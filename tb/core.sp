@@ -9,26 +9,26 @@ lifcap core: power-stage core alone at 4 mA and 50 MHz, inputs driven with the g
 * input crossings in ns after the falling (_f) and rising (_r) edge of clk_sw,
 * read at the core's inputs in the nesting deck's circuit at each corner. They
 * must be read again after any change to the gate driver.
-.param pa_hi_f = {pick(0.62, 0.90, 0.98, 0.46, 0.46)}
-.param pa_hi_r = {pick(3.56, 5.21, 5.38, 2.76, 2.57)}
-.param na_hi_f = {pick(0.66, 0.96, 1.04, 0.49, 0.49)}
-.param na_hi_r = {pick(3.60, 5.27, 5.47, 2.79, 2.60)}
-.param pb_hi_f = {pick(3.44, 4.91, 5.11, 2.65, 2.50)}
-.param pb_hi_r = {pick(0.78, 1.22, 1.30, 0.58, 0.54)}
-.param nb_hi_f = {pick(3.48, 4.97, 5.13, 2.68, 2.52)}
-.param nb_hi_r = {pick(0.81, 1.30, 1.38, 0.61, 0.58)}
-.param pa_lo_f = {pick(1.35, 1.98, 2.06, 1.02, 0.97)}
-.param pa_lo_r = {pick(3.24, 4.73, 5.14, 2.41, 2.26)}
-.param na_lo_f = {pick(1.41, 2.08, 2.15, 1.05, 1.01)}
-.param na_lo_r = {pick(3.28, 4.85, 5.26, 2.43, 2.28)}
-.param pb_lo_f = {pick(3.06, 4.46, 4.72, 2.30, 2.19)}
-.param pb_lo_r = {pick(1.51, 2.28, 2.53, 1.12, 1.05)}
-.param nb_lo_f = {pick(3.11, 4.47, 4.80, 2.34, 2.19)}
-.param nb_lo_r = {pick(1.57, 2.35, 2.60, 1.16, 1.08)}
-.param scr_f_on = {pick(1.96, 2.87, 3.00, 1.47, 1.41)}
-.param scr_f_off = {pick(2.30, 3.37, 3.52, 1.74, 1.64)}
-.param scr_r_on = {pick(2.14, 3.18, 3.44, 1.59, 1.49)}
-.param scr_r_off = {pick(2.48, 3.66, 3.94, 1.85, 1.73)}
+.param pa_hi_f = {pick(0.62, 0.88, 0.97, 0.46, 0.46)}
+.param pa_hi_r = {pick(3.57, 5.18, 5.39, 2.74, 2.58)}
+.param na_hi_f = {pick(0.69, 0.99, 1.09, 0.52, 0.52)}
+.param na_hi_r = {pick(3.63, 5.27, 5.46, 2.79, 2.62)}
+.param pb_hi_f = {pick(3.45, 4.88, 5.14, 2.64, 2.50)}
+.param pb_hi_r = {pick(0.77, 1.20, 1.29, 0.56, 0.54)}
+.param nb_hi_f = {pick(3.52, 4.99, 5.24, 2.69, 2.55)}
+.param nb_hi_r = {pick(0.85, 1.31, 1.42, 0.62, 0.60)}
+.param pa_lo_f = {pick(1.36, 2.01, 2.14, 1.01, 0.98)}
+.param pa_lo_r = {pick(3.24, 4.77, 5.22, 2.41, 2.28)}
+.param na_lo_f = {pick(1.47, 2.16, 2.30, 1.09, 1.06)}
+.param na_lo_r = {pick(3.33, 4.92, 5.38, 2.49, 2.35)}
+.param pb_lo_f = {pick(3.06, 4.47, 4.81, 2.29, 2.19)}
+.param pb_lo_r = {pick(1.52, 2.29, 2.53, 1.13, 1.06)}
+.param nb_lo_f = {pick(3.15, 4.63, 4.95, 2.37, 2.26)}
+.param nb_lo_r = {pick(1.62, 2.43, 2.69, 1.20, 1.14)}
+.param scr_f_on = {pick(1.96, 2.84, 3.03, 1.45, 1.40)}
+.param scr_f_off = {pick(2.28, 3.37, 3.55, 1.72, 1.63)}
+.param scr_r_on = {pick(2.12, 3.18, 3.46, 1.58, 1.50)}
+.param scr_r_off = {pick(2.46, 3.66, 3.93, 1.83, 1.71)}
 
 * keeper's run-mode output resistance, the mean of its 100 uA sink and source steps
 .param rvd={pick(510, 700, 665, 410, 370)}

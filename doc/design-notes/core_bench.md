@@ -26,13 +26,18 @@ takes the timing of the nearest of 3.0, 3.3 and 3.6 V. At tt the times are:
 
 | clk_sw edge | Upper open | Lower open | Scr on | Scr off | Lower close | Upper close |
 | --- | --- | --- | --- | --- | --- | --- |
-| falling | 0.62 | 1.35 | 1.96 | 2.30 | 3.06 | 3.44 |
-| rising | 0.78 | 1.51 | 2.14 | 2.48 | 3.24 | 3.56 |
+| falling | 0.62 | 1.36 | 1.96 | 2.28 | 3.06 | 3.45 |
+| rising | 0.77 | 1.52 | 2.12 | 2.46 | 3.24 | 3.57 |
 
-Times are in ns after the edge, for the pa and pb inputs. The na and nb inputs
-follow their partners by 30 to 120 ps.
+Times are in ns after the clk_sw edge, for the pa and pb inputs. The na and nb
+inputs follow their partners by 50 to 160 ps. The table was read on 2026-12-23,
+after the upper feedback stages of the gate driver were skewed
+(doc/design-notes/noc_gen.md), with the nesting deck started from the unpowered
+circuit.
 
-The switch gates then keep the nesting of the whole circuit. The table compares
+The switch gates then keep the nesting of the whole circuit. The comparison below
+was made with the previous table, whose times differ from the present ones by at
+most 0.16 ns, and has not been repeated. It compares
 the core bench with the nesting deck's circuit, with the same measures at the
 gates (margins as in the nesting rows, deadtimes and the Scr window on the
 falling edge, all in ns).

@@ -39,7 +39,7 @@ different circuits that happen to match:
 | lower domain, every edge | 4 |
 | lower deadtime (tsa, tsb) | 8 |
 | scr window | taps 3 to 5 of the lower chain |
-| upper deadtime (tla, tlb and six stages in gate_driver) | 16 |
+| upper deadtime (tsa, tsb and eight skewed stages in gate_driver) | 16 |
 
 The replica latch has no bridge restore, because its nodes can follow their own
 drivers through 0.33 Mohm of res_xhigh_po. That sets it to clk_sw from power-up
@@ -77,9 +77,9 @@ this with the first sizing of the gate driver's dummy load: the dummy returned
 more charge to vd than the lower domain used, the keeper sank 120 uA, vd rose to
 1.66 V (vin/2 + 160 mV), and the upper chain, running from 1.34 V, stretched past
 5 ns. The dummy is now 20 x 20 um and leaves the domains slightly short, which the
-keeper sources. The 14-stage upper deadtime is 4.4 ns at ss_cold with vd 69 mV
-above vin/2 in that bench, so the margin to the quarter period is small there and
-vd must not rise further.
+keeper sources. With plain chain stages in the feedback the same limit was met
+again at ss_cold with vd near vin/2 (Runt from the upper feedback at ss_cold), and the upper feedback
+stages are now skewed so that it no longer applies.
 
 ## Close margin after the keeper's rework
 
@@ -123,3 +123,68 @@ at ss_cold, most likely through the switch gates' loads, which the schematic
 estimated at 40 fF a gate. The cause in the extraction is not found yet.
 nesting_close_order, and the planted deadtime slip aimed at it, are listed in
 signoff/pending.
+
+## Runt from the upper feedback at ss_cold
+
+The deadtime deck (tb/deadtime.sp) runs the gate driver and the extracted core
+with vd set from the bench. At ss_cold with vd at vin/2 + 20 mV the upper
+generator fired a 0.47 ns runt on S2a and S1b in every period, overlapping S1a
+and S2b by 0.13 ns, and 12 of 16 mismatch samples did the same. With vd at vin/2
+the nominal circuit was clean but its feedback was already 0.12 ns late.
+
+The phase of S1a and S2b is the shorter upper phase, 8.5 ns of clk_hi high at
+ss_cold, because the buffer that drives clk_sw and the level shifter both rise
+more slowly than they fall. That phase begins one deadtime after the clk_hi edge,
+and its feedback (fb_hi) must fall before clk_hi falls again. With plain chain
+stages the feedback took a second full deadtime, 16 stages of about 0.26 ns, so
+the two together filled the phase. A higher vd lowers the upper supply and
+slows both, which is why a few millivolts decided the case.
+
+The upper feedback now leaves noc_gen at the 8-stage taps (tsa, tsb) and passes
+eight skewed stages in gate_driver. Each keeps the chain's L = 0.45 um device for
+the edge that ends a phase, which sets the deadtime, and takes an L = 0.15 um
+device for the edge that starts it, so that edge crosses the eight stages in a
+few gate delays. The lower generator is
+unchanged. Sizes tried for the fast devices (pfet/nfet, um), with the deadtime at
+vd = vin/2 and the feedback margin at vin/2 + 20 mV, both at ss_cold:
+
+| Fast devices | Upper deadtime (ns) | Feedback margin (ns) | Result |
+| --- | --- | --- | --- |
+| plain chain (before) | 4.11 | -0.41 | runts |
+| 1.0 / 0.5 | 3.80 | 1.35 | deadtime shorter than before |
+| 1.25 / 0.63 | 3.94 | | deadtime shorter than before |
+| 1.5 / 0.75 | 4.07 | 1.22 | deadtime shorter than before |
+| 1.6 / 0.8 | 4.11 | | 0.04 to 0.05 ns shorter at the other four corners |
+| 1.8 / 0.9 | 4.22 | 1.10 | taken |
+| 2.0 / 1.0 | 4.33 | 0.99 | |
+| 3.0 / 1.5 | 4.85 | 0.47 | |
+
+A stronger fast device lengthens the slow edge, because it is still partly on
+while the slow input passes, so the deadtime grows and the margin shrinks. A
+deadtime shorter than the plain chain's at any corner would cut the close
+margin, so 1.8/0.9 um is the smallest size that keeps every corner at or above
+it (tt +0.03, ss_hot +0.05, ss_cold +0.11, ff_hot and ff_cold +0.01 ns). The
+margins of the table were read from the waveforms of hand runs; the taken size
+is also in the deadtime deck's fb_margin_ns.
+
+| Corner | Upper deadtime, vd -20 / 0 / +20 mV (ns) | Feedback margin, vd +20 mV (ns) | Shortest conduction pulse (ns) |
+| --- | --- | --- | --- |
+| tt | 2.69 / 2.76 / 2.85 | 4.44 | 6.51 |
+| ss_hot | 3.87 / 4.00 / 4.14 | 1.95 | 4.84 |
+| ss_cold | 4.03 / 4.22 / 4.42 | 1.10 | 4.15 |
+| ff_hot | 2.05 / 2.10 / 2.13 | 5.85 | 7.41 |
+| ff_cold | 1.91 / 1.95 / 2.00 | 6.05 | 7.53 |
+
+`signoff sim signoff/lifcap.toml deadtime`, 2026-12-23. Over the 16 mismatch
+samples at ss_cold and vin/2 + 20 mV the deadtime is 4.36 to 4.46 ns, the
+feedback margin 0.97 to 1.50 ns and the shortest pulse 4.06 ns. At ss_cold the
+feedback margin is 0.81, 0.50 and 0.04 ns with vd 40, 60 and 85 mV above vin/2,
+the last being the keeper's settled step for 100 uA sourced into vd
+(keeper_vdstep), so no runt fires anywhere in the keeper's range. With the step
+cap halved and reltol 1e-4 the ss_cold run at +20 mV gives 4.44 ns and 1.09 ns,
+and the plain chain still fires its runts (-0.13 ns).
+
+In the nesting deck the close margin moved from -0.15 to -0.07 ns at ss_cold,
+0.15 to 0.25 ns at ss_hot and 0.20 to 0.23 ns at tt, and the other margins by
+0.07 ns or less, from the longer upper deadtime (both runs started unpowered,
+2026-12-23).
