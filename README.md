@@ -31,13 +31,9 @@ stage.
 ## Results
 
 Worst figure of each row over its corners, from the whole sign-off run of commit
-4e980bf (`.ci/run` on a clean clone, 22 Dec 2026). In that run
+715d43b (`.ci/run` on a clean clone with an empty HOME, 23 Dec 2026). In that run
 signoff/lifcap_core.toml ended SIGNOFF PASS and signoff/lifcap.toml ended SIGNOFF
-FAIL on two items that signoff/pending did not yet hold: nesting_close_order
-failed at ss_cold, and so the planted deadtime slip aimed at it could catch
-nothing, and pdsettle_stress_own passed under its pending row. signoff/pending
-was corrected after the run (nesting_close_order and the slip listed, the
-pdsettle_stress_own row removed); the whole sign-off was not run again on it.
+OPEN, every failure being a row or part of signoff/pending.
 Every whole-circuit deck simulates the drawn core from its extraction and the
 other cells from their schematics (xschem, and the kit's extracted layouts of the
 sequencer's standard cells). Corners: tt (3.3 V, 27 C), ss_hot and ss_cold (3.0
@@ -48,14 +44,14 @@ pdsettle_stress rows run at 3.6 V.
 | --- | --- | --- | --- | --- |
 | Vout/Vin at 4 mA | at least 0.44 | 0.474 (ss_hot) | load | met |
 | Efficiency at 4 mA | at least 65 % | 70.1 % (ff_hot) | load | met |
-| Output ripple at 4 mA | at most 30 mV | 12.5 mV (ss_hot) | load | met |
-| Efficiency at 4 mA, 8 mismatch samples | at least 65 % | 72.4 % (tt) | load | met |
+| Output ripple at 4 mA | at most 30 mV | 13.0 mV (ss_hot) | load | met |
+| Efficiency at 4 mA, 8 mismatch samples | at least 65 % | 72.2 % (tt) | load | met |
 | Device stress, ramp to 3.6 V, wake-up and run | at most 1.95 V | 2.27 V (ss_hot) | ramp | unmet |
-| Device stress, 8 mismatch samples | at most 1.95 V | 2.29 V (tt) | ramp | unmet |
+| Device stress, 8 mismatch samples | at most 1.95 V | 2.28 V (tt) | ramp | unmet |
 | Wake-up, en to settled within 3 % | at most 5 us | 0.672 us (ss_cold) | wakeup | met |
 | Vout/Vin after the sequenced start | at least 0.44 | 0.474 (ss_hot) | wakeup | met |
 | Vout after the sequenced start | 1.55 to 1.65 V | 1.594 V (tt) | wakeup | met |
-| Power-down input current, load disconnected (2 nF alone on vout), 5.9 to 7.4 us after reset | at most 20 uA | 7.9 uA (ff_hot) | powerdown | met |
+| Power-down input current, load disconnected (2 nF alone on vout), 5.9 to 7.4 us after reset | at most 20 uA | 8.0 uA (ff_hot) | powerdown | met |
 | No-load input power, 50 MHz | at most 3.5 mW | 2.31 mW (tt) | noload | met |
 | Efficiency at 4 mA, typical (stretch) | at least 75 % | 72.5 % (tt) | load | missed |
 | Efficiency gain from Scr at 1 mA (stretch) | at least 2 points | 4.1 points (tt) | recycle | met |
@@ -64,15 +60,17 @@ pdsettle_stress rows run at 3.6 V.
 | Worst setup or hold slack, ss_100C_1v40, 5 % derate | at least 0 ns | 1.185 ns | flow | met |
 | Worst setup or hold slack, ff_n40C_1v95, 5 % derate | at least 0 ns | 0.262 ns | flow | met |
 | Core efficiency, extracted core alone | at least 65 % | 76.80 % (ff_hot) | core | met |
-| Device stress at the corner's own supply (own row) | at most 1.95 V | 2.71 V (ff_hot) | load | unmet |
-| Device stress, clock held 1 us, en glitch, rst_n in a high half (own row) | at most 1.95 V | 2.71 V (ff_hot) | clockstop | unmet |
-| Device stress, long reset at rest, 0.3 uA leak, 3.6 V (own row) | at most 1.95 V | 2.83 V (ss_hot) | pdsettle | unmet |
+| Device stress at the corner's own supply (own row) | at most 1.95 V | 2.73 V (ff_hot) | load | unmet |
+| Device stress, clock held 1 us, en glitch, rst_n in a high half (own row) | at most 1.95 V | 2.73 V (ff_hot) | clockstop | unmet |
+| Device stress, long reset at rest, 0.3 uA leak, 3.6 V (own row) | at most 1.95 V | 2.03 V (ss_cold) | pdsettle | unmet |
 | The same at the corner's own supply (own row) | at most 1.95 V | 1.947 V (ff_cold) | pdsettle | met |
-| Upper switches open before lower (own row) | at least 0.3 ns | 0.51 ns (ff_cold) | nesting | met |
-| Lower switches closed before upper (own row) | at least 0.3 ns | -0.12 ns (ss_cold) | nesting | unmet |
-| Lower switches closed before upper, first margin (own row) | at least 0.1 ns | -0.12 ns (ss_cold) | nesting | unmet |
+| Upper switches open before lower (own row) | at least 0.3 ns | 0.52 ns (ff_cold) | nesting | met |
+| Lower switches closed before upper (own row) | at least 0.3 ns | -0.05 ns (ss_cold) | nesting | unmet |
+| Lower switches closed before upper, first margin (own row) | at least 0.1 ns | -0.05 ns (ss_cold) | nesting | unmet |
 | Scr inside the lower deadtime (own row) | at least 0.3 ns | 0.33 ns (ff_cold) | nesting | met |
-| Power-down current, clk stopped 100 ns after en falls, load removed 1 us after en (own row) | at most 20 uA | 7.0 uA (ff_hot) | pdstop | met |
+| Upper deadtime, S1 open to S2 on and back, vd at vin/2 and 20 mV either side (own row) | above 0 ns | 1.91 ns (ff_cold) | deadtime | met |
+| The same, 16 mismatch samples, ss_cold, vd at vin/2 + 20 mV (own row) | above 0 ns | 4.36 ns | deadtime | met |
+| Power-down current, clk stopped 100 ns after en falls, load removed 1 us after en (own row) | at most 20 uA | 7.1 uA (ff_hot) | pdstop | met |
 
 The load may be connected to vout from the rising edge of en. After en falls it
 must be disconnected within the keeper's window, which ends when the keeper's
@@ -87,14 +85,21 @@ datasheet are not built yet.
 
 Every stress row but one is unmet. In most runs the worst device is a floating
 stack node inside a sequencer standard cell, which gate edges couple past a rail
-while vd is near 1.8 V (doc/design-notes/sequencer.md); at ss_cold in the load
-deck it is S1 during wake-up (2.07 V), and in pdsettle at ss_cold the upper
-non-overlap generator (2.03 V). The lower switches now close 0.12 ns after the
-upper ones at ss_cold in the nesting deck (0.12 ns before them on the schematic
-before the core was drawn and the keeper changed). The schematic core with the
-new keeper gives 0.07 ns there, so the drawn core costs about 0.2 ns; its cause
-in the extraction is not found yet (doc/design-notes/noc_gen.md). Every such row stands in signoff/pending with
-its figure and reason.
+while vd is near 1.8 V (doc/design-notes/sequencer.md). At ss_cold in the load
+deck it is S1 during wake-up (2.09 V), and in pdsettle at ss_cold the stack node
+of the upper non-overlap generator's input NAND (2.03 V). The same node read
+1.96 V in the load deck at ss_hot, which is numerical: with the step cap halved
+and reltol 1e-4 that run gives 1.89 V. The lower switches close 0.05 ns after the upper
+ones at ss_cold in the nesting deck. With the previous gate driver the schematic
+core gave 0.07 ns before them and the drawn core 0.15 ns after them, so the drawn
+core costs about 0.2 ns; its cause in the extraction is not found yet
+(doc/design-notes/noc_gen.md). Every such row stands in
+signoff/pending with its figure and reason.
+
+The upper non-overlap generator's feedback passes eight skewed stages, so it
+settles at least 0.97 ns before the clock edge that needs it at ss_cold with vd
+20 mV above vin/2, the worst case of the deadtime deck, and no switch conducts
+a runt (doc/design-notes/noc_gen.md).
 
 ## Layout
 
@@ -108,12 +113,13 @@ below it. It covers 763.6 x 751 um (573,460 um2). signoff/lifcap_core.toml check
 it alone: zero DRC errors in KLayout's deck and Magic's full rules, LVS matched
 against the schematic, and the core bench on the extraction. Every whole-circuit
 deck simulates the same extraction. The plot is from the GDS of commit 32b55ff,
-made by `make layout-png`, and the core bench figures below are from the sign-off
-run of commit 4e980bf.
+made by `make layout-png`. The extracted core bench figures below are from the
+sign-off run of commit 715d43b, and the schematic ones from runs of 2026-12-22
+with the core bench's previous input times (doc/design-notes/core_bench.md).
 
 | Core bench, 4 mA at 50 MHz | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 | --- | --- | --- | --- | --- | --- |
-| Efficiency, extracted (limit 65 %) | 77.67 % | 77.27 % | 77.31 % | 76.80 % | 77.29 % |
+| Efficiency, extracted (limit 65 %) | 77.61 % | 77.31 % | 77.24 % | 76.80 % | 77.22 % |
 | Efficiency, schematic with wire-load estimates | 77.12 % | 76.66 % | 76.64 % | 76.40 % | 76.84 % |
 
 Each bottom plate carries 2.36 pF (bot1) and 2.49 pF (bot2) to the substrate, 0.9
@@ -152,37 +158,35 @@ the specification's ranges (doc/design-notes/crossings.md), and
 
 ## Run time
 
-Times are the wall time of each run in the sign-off run of commit 4e980bf
+Times are the wall time of each run in the sign-off run of commit 715d43b
 (run.sp written to run.log written), with eight runs sharing the 8-core machine
 of this revision (AMD EPYC, 8 cores, no hyperthreads), which is close to each
 run's CPU time. Every whole-circuit deck starts from the unpowered circuit and
-simulates the extracted core.
+simulates the extracted core. One load run at tt took 12.2 minutes there.
 
 | Bench | Runs | Mean run | Longest run | CPU-minutes | Plan's budget a run |
 | --- | --- | --- | --- | --- | --- |
-| ramp | 13 | 17.2 min | 18.7 min | 223.6 | 8 min |
-| load | 13 | 12.5 min | 15.1 min | 162.6 | 2 min |
-| clockstop | 5 | 13.5 min | 14.3 min | 67.5 | 3 min |
-| wakeup | 5 | 9.8 min | 11.0 min | 49.1 | 4 min |
-| pdstop | 1 | 15.6 min | 15.6 min | 15.6 | 3 min |
-| pdsettle | 10 | 1.5 min | 1.7 min | 14.8 | 3 min |
-| recycle | 1 | 14.0 min | 14.0 min | 14.0 | 3 min |
-| powerdown | 1 | 13.2 min | 13.2 min | 13.2 | 3 min |
-| noload | 1 | 9.8 min | 9.8 min | 9.8 | 3 min |
-| nesting | 5 | 2.0 min | 2.2 min | 9.9 | 3 min |
+| ramp | 13 | 18.4 min | 20.0 min | 239.2 | 8 min |
+| load | 13 | 12.2 min | 13.9 min | 158.1 | 2 min |
+| clockstop | 5 | 15.3 min | 16.8 min | 76.3 | 3 min |
+| wakeup | 5 | 11.2 min | 13.1 min | 55.9 | 4 min |
+| deadtime | 31 | 1.5 min | 2.0 min | 46.6 | |
+| pdsettle | 10 | 2.0 min | 2.4 min | 19.8 | 3 min |
+| pdstop | 1 | 15.2 min | 15.2 min | 15.2 | 3 min |
+| recycle | 1 | 15.2 min | 15.2 min | 15.2 | 3 min |
+| powerdown | 1 | 14.4 min | 14.4 min | 14.4 | 3 min |
+| noload | 1 | 11.2 min | 11.2 min | 11.2 | 3 min |
+| nesting | 5 | 2.4 min | 2.6 min | 11.8 | 3 min |
 | planted deadtime slip (nesting) | 5 | about 2 min | | about 10 | |
-| flow (OpenROAD, one thread) | 1 | 2.1 min | | 2.1 | |
-| sequencer reset test (Icarus) | 1 | under 0.2 min | | 0.2 | |
-| lifcap_core: DRC 161 s, LVS 28 s, extraction 27 s, core bench 5 runs, planted layout slip 27 s | | | | about 5 | |
-| Whole of CI | | | | about 600 | 240 |
+| flow (OpenROAD, one thread) | 1 | 2.9 min | | 2.9 | |
+| sequencer reset test (Icarus) | 1 | under 0.1 min | | 0.1 | |
+| lifcap_core: DRC 194 s, LVS 32 s, extraction 29 s, core bench 5 runs, planted layout slip 31 s | | | | about 6 | |
+| Whole of CI | | | | about 680 (56 load runs at tt) | 240 |
 
-All of `.ci/run` took 88 minutes (5265 s). On 2 cores it would take about 300
-minutes, past CI's 120 minutes. The same load run at tt took 3.7 CPU-minutes on
-the machine of the previous revision and 9.0 minutes here with one other run
-beside it (`signoff sim` of commit 808859b), and a load run at tt on the schematic
-took 14.6 minutes in a sign-off run of commit 2656ef2 on this machine (stopped
-before its end, with other work sharing the machine), so most of the rise from the previous revision's 348 CPU-minutes is
-the machine, not the drawn core. The run time stays in signoff/pending (ci_time).
+All of `.ci/run` took 100 minutes (6021 s), against 88 minutes for commit 4e980bf
+on a machine of the same kind; the deadtime bench and the tighter tolerances of
+pdsettle add about 50 CPU-minutes. On 2 cores it would take about 340 minutes,
+past CI's 120 minutes. The run time stays in signoff/pending (ci_time).
 
 Levers tried so far (doc/design-notes/benches.md): the ramp deck lost its 1 ns
 step cap where nothing switches (13 % less, same figures, taken); the sequencer

@@ -78,8 +78,8 @@ more charge to vd than the lower domain used, the keeper sank 120 uA, vd rose to
 1.66 V (vin/2 + 160 mV), and the upper chain, running from 1.34 V, stretched past
 5 ns. The dummy is now 20 x 20 um and leaves the domains slightly short, which the
 keeper sources. With plain chain stages in the feedback the same limit was met
-again at ss_cold with vd near vin/2 (Runt from the upper feedback at ss_cold), and the upper feedback
-stages are now skewed so that it no longer applies.
+again at ss_cold with vd near vin/2 (Runt from the upper feedback at ss_cold),
+and the upper feedback stages are now skewed so that it no longer applies.
 
 ## Close margin after the keeper's rework
 
@@ -188,3 +188,9 @@ In the nesting deck the close margin moved from -0.15 to -0.07 ns at ss_cold,
 0.15 to 0.25 ns at ss_hot and 0.20 to 0.23 ns at tt, and the other margins by
 0.07 ns or less, from the longer upper deadtime (both runs started unpowered,
 2026-12-23).
+
+In the load deck's sign-off run of commit 715d43b at ss_hot, the stack node of the
+upper generator's input NAND read 1.96 V (xnoc_hi.xmna1 d-s), where the previous
+gate driver's run gave 1.88 V at a sequencer cell. The same run with the step cap
+halved and reltol 1e-4 gives 1.89 V, at a skewed stage (xub6n d-s), so the 1.96 V
+is numerical.
